@@ -26,3 +26,44 @@ rsource source vin 1k
 .subckt board_logic source pin
 rdriver source pin 50
 .ends board_logic
+
+* STANDARD-CELL DRIVER
+* An enable that kr_seq drives on the die leaves a standard cell, so a bench that drives it
+* directly does so through 2 kOhm with 0.2 ns edges from its own source.
+.subckt board_cell_output source pin
+rdriver source pin 2k
+.ends board_cell_output
+
+* BOND WIRE
+* 1 nH and 50 mOhm each
+.subckt board_bondwire board die
+lwire board mid 1n
+rwire mid die 50m
+.ends board_bondwire
+
+.subckt board_bondpair board die
+xwire1 board die board_bondwire
+xwire2 board die board_bondwire
+.ends board_bondpair
+
+* PACKAGE
+* vdd, gnd, lx, vout and the class-D stage's own pvdd and pgnd leave through two bond wires each,
+* vddd and vin through one. pvdd and pgnd are joined to vdd and ground on the board only.
+.subckt board_package vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx
+xvdd vdd die_vdd board_bondpair
+xgnd 0 die_gnd board_bondpair
+xpvdd vdd die_pvdd board_bondpair
+xpgnd 0 die_pgnd board_bondpair
+xlx lx die_lx board_bondpair
+xvout vout die_vout board_bondpair
+xvddd vddd die_vddd board_bondwire
+xvin vin die_vin board_bondwire
+.ends board_package
+
+* LOGIC PINS
+* en, clk and rst_n leave through one bond wire each.
+.subckt board_logic_pins en clk rst_n die_en die_clk die_rst_n
+xen en die_en board_bondwire
+xclk clk die_clk board_bondwire
+xrst rst_n die_rst_n board_bondwire
+.ends board_logic_pins

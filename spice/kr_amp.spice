@@ -1,4 +1,4 @@
-.subckt kr_amp vdd gnd en enb ib ibp vref vin fb tap out g_pcs g_nsf g_psf g_ncs
+.subckt kr_amp vdd gnd en enb ib ibp vref vin fb tap out g_pcs g_nsf g_psf g_ncs nsf_on psf_on
 
 * BIAS
 xmnb ib ib gnd gnd sg13_hv_nmos w=10u l=1u                    ; 20 uA reference, unit of every NMOS source

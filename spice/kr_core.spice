@@ -1,10 +1,10 @@
-.subckt kr_core vdd vddd gnd vin vout lx en_bias en_amp en_classd
-xloop vdd vddd gnd vin vout lx en_bias en_amp en_classd tap tap kr_core_open
+.subckt kr_core vdd vddd gnd pvdd pgnd vin vout lx en_bias en_amp en_classd
+xloop vdd vddd gnd pvdd pgnd vin vout lx en_bias en_amp en_classd tap tap kr_core_open
 .ends kr_core
 
 * The stability testbench breaks the amplifier loop between tap and fb, so the blocks sit in
 * kr_core_open and kr_core closes the loop.
-.subckt kr_core_open vdd vddd gnd vin vout lx en_bias en_amp en_classd tap fb
+.subckt kr_core_open vdd vddd gnd pvdd pgnd vin vout lx en_bias en_amp en_classd tap fb
 
 * ENABLES
 xshift_bias vdd vddd gnd en_bias bias_on bias_off kr_lshift
@@ -15,13 +15,13 @@ xshift_classd vdd vddd gnd en_classd classd_on classd_off kr_lshift
 xbias vdd gnd bias_on bias_off vref ib_amp ib_ampp ib_sense ib_comp kr_bias
 
 * LINEAR AMPLIFIER
-xamp vdd gnd amp_on amp_off ib_amp ib_ampp vref vin fb tap vout g_pcs g_nsf g_psf g_ncs kr_amp
+xamp vdd gnd amp_on amp_off ib_amp ib_ampp vref vin fb tap vout g_pcs g_nsf g_psf g_ncs nsf_on psf_on kr_amp
 
 * CURRENT SENSE AND COMPARATOR
-xsense vdd gnd ib_sense vout g_pcs g_nsf g_psf g_ncs isense kr_sense
+xsense vdd gnd amp_on amp_off ib_sense vout g_pcs g_nsf g_psf g_ncs nsf_on psf_on isense kr_sense
 xcomp vdd gnd amp_on amp_off ib_comp isense pwm kr_comp
 
 * CLASS-D STAGE
-xclassd vdd gnd classd_on classd_off pwm lx kr_classd
+xclassd vdd gnd pvdd pgnd classd_on classd_off pwm lx kr_classd
 
 .ends kr_core_open

@@ -1,4 +1,4 @@
-.subckt kr_sense vdd gnd ib out g_pcs g_nsf g_psf g_ncs isense
+.subckt kr_sense vdd gnd en enb ib out g_pcs g_nsf g_psf g_ncs nsf_on psf_on isense
 
 * BIAS
 xmnbias ib ib gnd gnd sg13_hv_nmos w=10u l=1u ng=1               ; 20 uA reference diode
