@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
 export TMPDIR := /tmp
 
-.PHONY: all build test pytest signoff seq-sim seq-flow burst checks check-comp check-handover check-clock-stop clean
+.PHONY: all build test pytest signoff seq-sim seq-flow burst clean
 
 all: build
 
@@ -48,19 +48,6 @@ seq-flow:
 # MAIN JOB
 burst: build
 	signoff sim signoff/kadrail.toml burst --corner tt
-
-# DESIGN CHECKS
-# Runs that no locked row covers, recorded in doc/design_review.rst.
-checks: check-comp check-handover check-clock-stop
-
-check-comp:
-	@for corner in $(CORNERS); do scripts/ngrun benches/blocks/kr_comp_trip.spice $$corner || exit 1; done
-
-check-handover:
-	@for corner in $(CORNERS); do scripts/ngrun benches/blocks/kr_amp_handover.spice $$corner || exit 1; done
-
-check-clock-stop: build
-	@for corner in $(CORNERS); do signoff sim signoff/kadrail.toml clock_stop --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,12 +1,16 @@
 Kadrail bias start-up from all nodes at zero
+.include $ROOT/benches/board.spice
 
 .param ten=100n tend=2u
 
 vsupply vdd 0 {vdd}
-venable en_source 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
-venable_bar enb_source 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0)
-renable en_source en 50
-renable_bar enb_source enb 50
+vsupply_core vddd 0 {vddd}
+
+* ENABLE
+* kr_seq's cell drives the level shifter, which drives the bias block as in the whole circuit.
+venable enable_source 0 pwl(0 0 {ten} 0 {ten+0.2n} {vddd})
+xdrive enable_source enable board_cell_output
+xshift vdd vddd 0 enable en enb kr_lshift
 
 xdut vdd 0 en enb vref ib_amp ib_ampp ib_sense ib_comp kr_bias
 

@@ -17,13 +17,16 @@ xdrive_clock clock_source clk board_logic
 xdrive_reset reset_source rst_n board_logic
 xdrive_enable enable_source en board_logic
 
+xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
+xpins en clk rst_n die_en die_clk die_rst_n board_logic_pins
+
 * ENVELOPE
 * Two tones (250 kHz and 1 MHz) are gated on for a whole number of periods of each, so the
 * envelope starts and ends at its 1.2 V rest level without a step.
 benvelope source 0 v = 0.4 + (0.2*sin(2*pi*250k*(time-tstart)) + 0.06*sin(2*pi*1Meg*(time-tstart)))*u(time-tstart)*u(tstop-time)
 xenvelope source vin board_envelope
 
-xdut vdd vddd 0 vin vout lx en clk rst_n kadrail
+xdut die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx die_en die_clk die_rst_n kadrail
 xinductor lx vout board_inductor
 xload vout 0 board_load
 

@@ -18,10 +18,13 @@ xdrive_clock clock_source clk board_logic
 xdrive_reset reset_source rst_n board_logic
 xdrive_enable enable_source en board_logic
 
+xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
+xpins en clk rst_n die_en die_clk die_rst_n board_logic_pins
+
 venvelope source 0 {vset/3}
 xenvelope source vin board_envelope
 
-xdut vdd vddd 0 vin vout lx en clk rst_n kadrail
+xdut die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx die_en die_clk die_rst_n kadrail
 xinductor lx vout board_inductor
 xload vout 0 board_load
 
@@ -32,8 +35,9 @@ xload vout 0 board_load
 
 .csparam toff={toff}
 .csparam tend={tend}
+.csparam vdd_bench={vdd}
 .options method=gear reltol=1e-4
-.save v(lx) v(clk) v(xdut.xcore.xloop.xclassd.gate_high) v(xdut.xcore.xloop.xclassd.gate_low)
+.save v(lx) v(clk) v(die_pvdd) v(die_pgnd) v(xdut.xcore.xloop.xclassd.gate_high) v(xdut.xcore.xloop.xclassd.gate_low)
 .save @n.xdut.xcore.xloop.xclassd.xmph.nsg13_hv_pmos[ids] @n.xdut.xcore.xloop.xclassd.xmnl.nsg13_hv_nmos[ids]
 .tran 0.5n {tend} uic
 
@@ -44,14 +48,22 @@ meas tran running max switch_current from=4u to=$&toff
 let check_start = toff + 100n
 meas tran leftover max switch_current from=$&check_start to=$&tend
 meas tran clock_after max v(clk) from=$&toff to=$&tend
-meas tran gate_high_min min v(xdut.xcore.xloop.xclassd.gate_high) from=$&check_start to=$&tend
-meas tran gate_low_max max v(xdut.xcore.xloop.xclassd.gate_low) from=$&check_start to=$&tend
+let gate_high_drive = v(die_pvdd) - v(xdut.xcore.xloop.xclassd.gate_high)
+let gate_low_drive = v(xdut.xcore.xloop.xclassd.gate_low) - v(die_pgnd)
+meas tran mph_gate_below_vdd max gate_high_drive from=$&check_start to=$&tend
+meas tran mnl_gate_above_gnd max gate_low_drive from=$&check_start to=$&tend
 let switch_running_ma = 1000*running
 let switch_after_100ns_ua = 1e6*leftover
+
+* The check means nothing unless the stage was switching when en fell.
+if switch_running_ma < 10
+  echo "the class-D stage was not switching before the en fall"
+  quit 1
+end
 echo "switch_running_ma = $&switch_running_ma"
 echo "switch_after_100ns_ua = $&switch_after_100ns_ua"
-echo "mph_gate_min_v = $&gate_high_min"
-echo "mnl_gate_max_v = $&gate_low_max"
+echo "mph_gate_below_vdd_v = $&mph_gate_below_vdd"
+echo "mnl_gate_above_gnd_v = $&mnl_gate_above_gnd"
 echo "clock_after_off_v = $&clock_after"
 .endc
 .end

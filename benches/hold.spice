@@ -4,23 +4,24 @@ Kadrail amplifier alone holding 1.5 V into 25 Ohm
 
 .param vset=1.5 tend=3u
 
-* SUPPLIES AND ENABLES
-* The class-D stage is off, so the amplifier carries the whole 60 mA.
-* Every node starts at zero and the supplies ramp up over 100 ns (uic), because Newton's method
-* and its stepped fallbacks do not find the running state of the whole circuit reliably.
+* SUPPLIES
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vsupply_core vddd 0 pwl(0 0 100n {vddd})
-venable_bias enable_bias 0 {vddd}
-venable_amp enable_amp 0 {vddd}
-venable_classd enable_classd 0 0
-xdrive_bias enable_bias en_bias board_logic
-xdrive_amp enable_amp en_amp board_logic
-xdrive_classd enable_classd en_classd board_logic
+
+xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
+
+* ENABLES
+venable_bias enable_bias die_gnd {vddd}
+venable_amp enable_amp die_gnd {vddd}
+venable_classd enable_classd die_gnd 0
+xdrive_bias enable_bias en_bias board_cell_output
+xdrive_amp enable_amp en_amp board_cell_output
+xdrive_classd enable_classd en_classd board_cell_output
 
 venvelope source 0 {vset/3}
 xenvelope source vin board_envelope
 
-xdut vdd vddd 0 vin vout lx en_bias en_amp en_classd kr_core
+xdut die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx en_bias en_amp en_classd kr_core
 xinductor lx vout board_inductor
 xload vout 0 board_load
 

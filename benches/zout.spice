@@ -4,28 +4,35 @@ Kadrail amplifier output impedance by injected current
 
 .param vset=1.5 iload={vset/25} iprobe=2m tpre=1.2u tend={tpre+1u}
 
-* SUPPLIES AND ENABLES
-* Every node starts at zero and the supplies ramp up over 100 ns (uic), because Newton's method
-* and its stepped fallbacks do not find the running state of the whole circuit reliably.
+* SUPPLIES
+* The supplies ramp up from zero over 100 ns (uic) and the amplifier settles before the record.
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vsupply_core vddd 0 pwl(0 0 100n {vddd})
-venable_bias enable_bias 0 {vddd}
-venable_amp enable_amp 0 {vddd}
-venable_classd enable_classd 0 0
-xdrive_bias enable_bias en_bias board_logic
-xdrive_amp enable_amp en_amp board_logic
-xdrive_classd enable_classd en_classd board_logic
+
+xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
+
+* ENABLES
+venable_bias enable_bias die_gnd {vddd}
+venable_amp enable_amp die_gnd {vddd}
+venable_classd enable_classd die_gnd 0
+xdrive_bias enable_bias en_bias board_cell_output
+xdrive_amp enable_amp en_amp board_cell_output
+xdrive_classd enable_classd en_classd board_cell_output
 
 venvelope source 0 {vset/3}
 xenvelope source vin board_envelope
 
-xdut vdd vddd 0 vin vout lx en_bias en_amp en_classd kr_core
+xdut die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx en_bias en_amp en_classd kr_core
 xinductor lx vout board_inductor
-* DC load on a bench current sink, class-D stage off
-isink vout 0 {iload}
+
+* DC LOAD
+* A bench sink ramped in after the amplifier holds, class-D stage off. A load present from the
+* start parks the loop in the wrong follower regime at the slow corners.
+isink vout 0 pwl(0 0 0.4u 0 1u {iload})
 
 * PROBE CURRENTS
-* Three tones at 1, 5 and 10 MHz share one record of exactly one period of the lowest.
+* Three tones at 1, 5 and 10 MHz into the 25 Ohm node share one record of exactly one period of
+* the lowest.
 iprobe1 0 vout sin(0 {iprobe} 1Meg)
 iprobe5 0 vout sin(0 {iprobe} 5Meg)
 iprobe10 0 vout sin(0 {iprobe} 10Meg)
@@ -33,36 +40,23 @@ iprobe10 0 vout sin(0 {iprobe} 10Meg)
 .csparam tpre={tpre}
 .csparam tend={tend}
 .csparam iprobe={iprobe}
+.csparam vset={vset}
 .options method=gear reltol=1e-4
-.save v(vout)
+.save v(vout) v(xdut.xloop.nsf_on) v(xdut.xloop.psf_on)
 .tran 0.5n {tend} 0 2n uic
 
 .control
 run
-linearize v(vout)
-let span = tend - tpre
-let frequencies = vector(3)
-let frequencies[0] = 1e6
-let frequencies[1] = 5e6
-let frequencies[2] = 10e6
-let impedance = vector(3)
-let index = 0
-while index < 3
-  let omega = 2*pi*frequencies[index]
-  let in_phase = v(vout)*sin(omega*time)
-  let quadrature = v(vout)*cos(omega*time)
-  meas tran part_sin integ in_phase from=$&tpre to=$&tend
-  meas tran part_cos integ quadrature from=$&tpre to=$&tend
-  let impedance[index] = 2*sqrt(part_sin^2 + part_cos^2)/span/iprobe
-  let index = index + 1
-end
-let z1m_ohm = impedance[0]
-let z5m_ohm = impedance[1]
-let z10m_ohm = impedance[2]
-meas tran vout_mean avg v(vout) from=$&tpre to=$&tend
-echo "z1m_ohm = $&z1m_ohm"
-echo "z5m_ohm = $&z5m_ohm"
-echo "z10m_ohm = $&z10m_ohm"
-echo "vout_mean = $&vout_mean"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+linearize v(vout) v(xdut.xloop.nsf_on) v(xdut.xloop.psf_on)
+let nsf_on = v(xdut.xloop.nsf_on)
+let psf_on = v(xdut.xloop.psf_on)
+wrdata wave.txt v(vout) nsf_on psf_on
+echo "tpre $&tpre" > params.txt
+echo "tend $&tend" >> params.txt
+echo "vset $&vset" >> params.txt
+echo "iprobe $&iprobe" >> params.txt
 .endc
 .end

@@ -160,3 +160,20 @@ The first power-down testbench indexed a vector of window ends that ngspice did 
 device measure ran over an empty window and read exactly zero, which would have passed the
 device row. The testbench now sums the six output devices' drain currents and averages the sum over
 two explicit windows, one at the end of each phase.
+
+Sequencer ran at twice its speed in co-simulation
+-------------------------------------------------
+
+The logic bridge into kr_seq had an undefined band between its low and high thresholds, so Icarus
+saw each clock edge as 0, x and then 1 and counted two rising edges. In the wake run at tt en_bias,
+en_amp and en_classd rose 0.5 and 1.0 us apart instead of 1 and 2 us. The bridge now has one
+threshold at vddd/2, and the wake testbench fails unless the two steps are 0.9 to 1.1 us and 1.9 to
+2.1 us.
+
+Small-signal benches passed with the output moving outside their tones
+----------------------------------------------------------------------
+
+The phase-margin and output-impedance testbenches read only the tones they injected, so an output
+that rang at another frequency still gave a figure. The measurement now takes the mean and every
+injected tone out of vout and fails when more than 2 mV rms is left. The first runs at tt failed it
+at 1.5 V with 0 and +20 mA of load, where vout carries 3 mV at 41 to 42 MHz.

@@ -6,12 +6,14 @@ xmxn1 high_request pwm xmid gnd sg13_hv_nmos w=8u l=0.45u ; drives 60 fF of NOR 
 xmxn2 xmid en gnd gnd sg13_hv_nmos w=8u l=0.45u
 xmxp1 high_request pwm vdd vdd sg13_hv_pmos w=8u l=0.45u
 xmxp2 high_request en vdd vdd sg13_hv_pmos w=8u l=0.45u
+xmxh xmid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 * low_request is high while pwm is low and the stage is enabled
 xmyp1 ymid pwm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 ; stacked pair drives 40 fF of NAND input
 xmyp2 low_request enb ymid vdd sg13_hv_pmos w=16u l=0.45u ng=2
 xmyn1 low_request pwm gnd gnd sg13_hv_nmos w=4u l=0.45u
 xmyn2 low_request enb gnd gnd sg13_hv_nmos w=4u l=0.45u
+xmyh ymid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 * HIGH-SIDE CHAIN
 * The NOR waits for gate_low to fall below its trip point, so MPH turns on only after MNL is off.
@@ -20,32 +22,80 @@ xmap1 amid high_request pvdd pvdd sg13_hv_pmos w=4u l=0.45u ; weak stack, sets t
 xmap2 high1 gate_low amid pvdd sg13_hv_pmos w=4u l=0.45u
 xman1 high1 high_request pgnd pgnd sg13_hv_nmos w=10u l=0.45u
 xman2 high1 gate_low pgnd pgnd sg13_hv_nmos w=10u l=0.45u
+xmah amid enb pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 xmbp high2 high1 pvdd pvdd sg13_hv_pmos w=70u l=0.45u ng=7 ; 180 fF input, FO4
 xmbn high2 high1 pgnd pgnd sg13_hv_nmos w=35u l=0.45u ng=4
 xmcp high3 high2 pvdd pvdd sg13_hv_pmos w=280u l=0.45u ng=28 ; 0.71 pF input, FO4
 xmcn high3 high2 pgnd pgnd sg13_hv_nmos w=140u l=0.45u ng=14
-xmdp gate_high high3 pvdd pvdd sg13_hv_pmos w=1140u l=0.45u ng=114 ; 2.9 pF input, a quarter of MPH gate
-xmdn gate_high high3 pgnd pgnd sg13_hv_nmos w=570u l=0.45u ng=57
+
+* MPH GATE DRIVE
+* The last stage is weak and drives MPH's gate through its Miller plateau, where xmiller sets the
+* lx slew to about 1 V/ns. Both lx edges then take about 2.5 ns and the coil's winding capacitance
+* puts only a few mV on the load. xmiller rather than a weaker stage alone keeps the turn-on and
+* turn-off delays near 6 ns at tt.
+xmdp gate_high high3 pvdd pvdd sg13_hv_pmos w=60u l=0.45u ng=6 ; sets the lx fall time
+xmdn gate_high high3 pgnd pgnd sg13_hv_nmos w=20u l=0.45u ng=2 ; sets the lx rise time
+xmiller gate_high lx cap_cmim w=63u l=63u ; 6 pF, twice MPH gate-drain, bottom plate on lx
+
+* MPH OFF DETECTOR
+* While lx falls, MPH's gate sits on its Miller plateau only a few hundred mV below the off state,
+* so no logic threshold on gate_high separates the two at every corner. A small replica of MPH
+* against a weak sink raises high_off once MPH carries only a few mA.
+xmkp sense gate_high pvdd pvdd sg13_hv_pmos w=4u l=0.45u ; MPH replica
+xmkn sense pvdd pgnd pgnd sg13_hv_nmos w=0.5u l=8u ; sink of a few uA
+xmlp high_off sense pvdd pvdd sg13_hv_pmos w=2u l=0.45u
+xmln high_off sense pgnd pgnd sg13_hv_nmos w=1u l=0.45u
+
+* MPH OFF HOLD
+* Once MPH is off and commanded off, xmqp holds its gate at pvdd. This ends the slow tail after the
+* plateau and keeps xmiller from turning MPH back on when MNL pulls lx down at light load.
+xmrp1 hold high_off pvdd pvdd sg13_hv_pmos w=32u l=0.45u ng=4 ; FO4 into xmqp
+xmrp2 hold high2 pvdd pvdd sg13_hv_pmos w=32u l=0.45u ng=4
+xmrn1 hold high_off rmid pgnd sg13_hv_nmos w=16u l=0.45u ng=2
+xmrn2 rmid high2 pgnd pgnd sg13_hv_nmos w=16u l=0.45u ng=2
+xmqp gate_high hold pvdd pvdd sg13_hv_pmos w=400u l=0.45u ng=40 ; 36 mA through xmiller on a hard MNL edge
+xmup held hold pvdd pvdd sg13_hv_pmos w=4u l=0.45u
+xmun held hold pgnd pgnd sg13_hv_nmos w=2u l=0.45u
 
 * LOW-SIDE CHAIN
-* The NAND waits for gate_high to rise above its trip point, so MNL turns on only after MPH is off
+* The NAND waits for held, so MNL turns on only after MPH is off and its gate is held
 xmep1 low1 low_request pvdd pvdd sg13_hv_pmos w=12u l=0.45u ng=2 ; FO4 into low2, turns MNL off
-xmep2 low1 gate_high pvdd pvdd sg13_hv_pmos w=12u l=0.45u ng=2
-xmen1 low1 low_request emid pgnd sg13_hv_nmos w=1u l=0.6u ; weak stack, sets the dead time
-xmen2 emid gate_high pgnd pgnd sg13_hv_nmos w=1u l=0.6u
+xmep2 low1 held pvdd pvdd sg13_hv_pmos w=4u l=0.45u
+xmen1 low1 low_request emid pgnd sg13_hv_nmos w=4u l=0.45u
+xmen2 emid held pgnd pgnd sg13_hv_nmos w=4u l=0.45u
 
 xmfp low2 low1 pvdd pvdd sg13_hv_pmos w=32u l=0.45u ng=4 ; 80 fF input, FO4
 xmfn low2 low1 pgnd pgnd sg13_hv_nmos w=16u l=0.45u ng=2
 xmgp low3 low2 pvdd pvdd sg13_hv_pmos w=125u l=0.45u ng=13 ; 0.32 pF input, FO4
 xmgn low3 low2 pgnd pgnd sg13_hv_nmos w=62u l=0.45u ng=7
-xmhp gate_low low3 pvdd pvdd sg13_hv_pmos w=480u l=0.45u ng=48 ; 1.2 pF input, a quarter of MNL gate
-xmhn gate_low low3 pgnd pgnd sg13_hv_nmos w=240u l=0.45u ng=24
+
+* MNL GATE DRIVE
+* Both MNL edges move lx only between ground and the clamp, so neither needs speed. Slow edges keep
+* the 0.4 V step on lx from putting more than about 10 mV on the load or ringing the bond wires.
+xmhp gate_low low3 pvdd pvdd sg13_hv_pmos w=60u l=0.45u ng=6 ; turn-on in about 1.5 ns
+xmhn gate_low low3 pgnd pgnd sg13_hv_nmos w=24u l=0.45u ng=3 ; turn-off in about 2 ns
 
 * POWER SWITCHES
-* Conduction loss equals switching loss at 6 MHz, the geometric centre of 3 to 12 MHz, for the
-* load current of a 0.5 to 2.3 V sine into 25 Ohm and 440 pJ a cycle at tt
+* Sized for conduction loss equal to switching loss at 6 MHz with 440 pJ a cycle at tt. The shaped
+* edges raise the switching energy to about 610 pJ, and the balance has not been redone.
 xmph lx gate_high pvdd pvdd sg13_hv_pmos w=7000u l=0.45u ng=700 ; 1.15 Ohm at ss_hot, 0.76 Ohm at tt
 xmnl lx gate_low pgnd pgnd sg13_hv_nmos w=2800u l=0.45u ng=280 ; 0.69 Ohm at ss_hot, 0.50 Ohm at tt
+
+* LX CLAMP
+* MNL's reverse channel alone leaves lx near -0.9 V at ss, so the Schottky carries the coil current
+* in every dead time and after en falls.
+xclamp pgnd lx pgnd schottky_nbl1 Nx=10 Ny=10 m=6 ; 120 mA at -0.65 V, 1.2 pF on lx
+
+* DECOUPLING
+* Damped by a series resistor near sqrt(L/C) of the 1 nH loop through the pvdd and pgnd bond wires
+xdecap pvdd decap_mid cap_cmim w=72u l=72u m=64 ; 500 pF in 7.8 pF units, 0.33 mm2
+xdamp decap_mid pgnd pgnd rppd w=140u l=0.5u ; 1.4 Ohm
+
+* WIRE LOADS
+cwire_pwm pwm gnd 50f ; estimate, 300 um from kr_comp
+cwire_high gate_high pgnd 0.3p ; estimate, gate bus along the MPH array
+cwire_low gate_low pgnd 0.2p ; estimate, gate bus along the MNL array
+cwire_lx lx pgnd 1p ; estimate, lx bus from both arrays and the clamp to the pads
 
 .ends kr_classd

@@ -34,4 +34,8 @@ xmno out reset gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1
 xmpb outb set vdd vdd sg13_hv_pmos w=6u l=0.45u ng=1
 xmnb outb set gnd gnd sg13_hv_nmos w=3u l=0.45u ng=1
 
+* WIRE LOADS
+cwire_out out gnd 0.1p                                      ; estimate, enable line across the die
+cwire_outb outb gnd 0.1p                                    ; estimate
+
 .ends kr_lshift
