@@ -18,7 +18,7 @@ xdrive_reset reset_source rst_n board_logic
 xdrive_enable enable_source en board_logic
 
 xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
-xpins en clk rst_n die_en die_clk die_rst_n board_logic_pins
+xpins en clk rst_n die_en die_clk die_rst_n die_gnd board_logic_pins
 
 * ENVELOPE
 * Two tones (250 kHz and 1 MHz) are gated on for a whole number of periods of each, so the

@@ -2,10 +2,10 @@ Kadrail small-signal tracking bandwidth at 1.5 V
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/kr_core.spice
 
-.param vset=1.5 tone=2m tpre=1.2u tend={tpre+1u}
+.param vset=1.5 tone=2m tpre=0.9u tend={tpre+1u}
 
 * SUPPLIES
-* The supplies ramp up from zero over 100 ns (uic) and the amplifier settles for 1.1 us before
+* The supplies ramp up from zero over 100 ns (uic) and the amplifier settles for 0.8 us before
 * the record. The response is read from eleven small tones in a transient run, because Newton's
 * method lands on the balanced state of the hand-over comparators.
 vsupply vdd 0 pwl(0 0 100n {vdd})

@@ -3,7 +3,7 @@ Kadrail class-D shutdown with the clock stopped at the en fall
 .include $ROOT/spice/kr_core.spice
 .include $ROOT/spice/kadrail.spice
 
-.param vset=1.5 ten=0.3u toff=4.5u tend=5.5u
+.param vset=1.5 ten=0.3u toff=4.1u tend=4.6u
 
 * SUPPLIES AND CLOCK
 * The clock stops at the en fall, so only the asynchronous path can turn the class-D stage off.
@@ -11,7 +11,7 @@ Kadrail class-D shutdown with the clock stopped at the en fall
 * and its stepped fallbacks do not find the running state of the whole circuit reliably.
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vsupply_core vddd 0 pwl(0 0 100n {vddd})
-vclock clock_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n 44)
+vclock clock_source 0 pulse(0 {vddd} 50n 1n 1n 49n 100n 40)
 vreset reset_source 0 pwl(0 0 100n 0 101n {vddd})
 venable enable_source 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
 xdrive_clock clock_source clk board_logic
@@ -19,7 +19,7 @@ xdrive_reset reset_source rst_n board_logic
 xdrive_enable enable_source en board_logic
 
 xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
-xpins en clk rst_n die_en die_clk die_rst_n board_logic_pins
+xpins en clk rst_n die_en die_clk die_rst_n die_gnd board_logic_pins
 
 venvelope source 0 {vset/3}
 xenvelope source vin board_envelope
@@ -44,7 +44,7 @@ xload vout 0 board_load
 .control
 run
 let switch_current = abs(@n.xdut.xcore.xloop.xclassd.xmph.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xloop.xclassd.xmnl.nsg13_hv_nmos[ids])
-meas tran running max switch_current from=4u to=$&toff
+meas tran running max switch_current from=3.8u to=$&toff
 let check_start = toff + 100n
 meas tran leftover max switch_current from=$&check_start to=$&tend
 meas tran clock_after max v(clk) from=$&toff to=$&tend

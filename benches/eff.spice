@@ -2,11 +2,11 @@ Kadrail efficiency while tracking a 100 kHz sine from 0.5 to 2.3 V
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/kr_core.spice
 
-.param vset=0.5 fenv=100k tpre=1.5u tend={tpre+1/fenv}
+.param vset=0.5 fenv=100k tpre=1.2u tend={tpre+1/fenv}
 
 * SUPPLIES
 * The supplies ramp up from zero over 100 ns (uic). Newton's method and its stepped fallbacks do
-* not find the running state of the whole circuit reliably, so the record starts after 1.5 us of
+* not find the running state of the whole circuit reliably, so the record starts after 1.2 us of
 * pre-roll.
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vsupply_core vddd 0 pwl(0 0 100n {vddd})
@@ -17,7 +17,7 @@ xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin
 * kr_seq's cells drive them on the die.
 venable_bias enable_bias die_gnd {vddd}
 venable_amp enable_amp die_gnd {vddd}
-venable_classd enable_classd die_gnd pwl(0 0 1u 0 1.0002u {vddd})
+venable_classd enable_classd die_gnd pwl(0 0 0.7u 0 0.7002u {vddd})
 xdrive_bias enable_bias en_bias board_cell_output
 xdrive_amp enable_amp en_amp board_cell_output
 xdrive_classd enable_classd en_classd board_cell_output
@@ -32,7 +32,7 @@ xinductor lx vout board_inductor
 xload vout 0 board_load
 
 * INITIAL CONDITION
-* The inductor starts at 0 A and pwm low. The class-D stage is enabled at 1 us, once the
+* The inductor starts at 0 A and pwm low. The class-D stage is enabled at 0.7 us, once the
 * amplifier alone holds the output, so the comparator takes over from the sensed current.
 .ic v(xdut.xloop.pwm)=0
 

@@ -2,10 +2,10 @@ Kadrail amplifier phase margin with the loop broken between tap and fb
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/kr_core.spice
 
-.param vset=1.5 iload={vset/25} tone=1m tpre=1.2u tend={tpre+1u}
+.param vset=1.5 iload={vset/25} tone=1m tpre=0.9u tend={tpre+1u}
 
 * SUPPLIES
-* The supplies ramp up from zero over 100 ns (uic) and the amplifier settles for 1.1 us before
+* The supplies ramp up from zero over 100 ns (uic) and the amplifier settles for 0.8 us before
 * the record. Newton's method lands on the balanced state of the hand-over comparators here, so
 * the loop gain is read from small injected tones in a transient run instead of an AC analysis.
 vsupply vdd 0 pwl(0 0 100n {vdd})
@@ -30,7 +30,7 @@ xinductor lx vout board_inductor
 
 * DC LOAD
 * A bench sink ramped in after the amplifier holds, class-D stage off
-isink vout 0 pwl(0 0 0.4u 0 1u {iload})
+isink vout 0 pwl(0 0 0.3u 0 0.7u {iload})
 
 * LOOP BREAK
 * Series tones between tap and fb keep the loop closed at DC. fb is a gate and tap sees about

@@ -3,11 +3,11 @@ Kadrail power-down current after a run, with the sequencer on standard-cell tran
 .include $ROOT/spice/kr_core.spice
 .include $ROOT/build/seq/kr_seq_cells.spice
 
-.param tcore=1u treset=1.5u ten=2u toff=4.5u tend=8u
+.param tcore=1u treset=1.2u ten=1.3u toff=3u tend=5.5u
 
 * SUPPLIES AND CLOCK
 * vddd is absent for the first microsecond with every level shifter started on, then comes up
-* with rst_n low. en then runs the bias and the amplifier for 1.3 us and falls, and the clock
+* with rst_n low. en then runs the bias and the amplifier for 0.5 us and falls, and the clock
 * runs throughout so that kr_seq steps down.
 vsupply vdd 0 pwl(0 0 100n {vdd})
 vsupply_core vddd 0 pwl(0 0 {tcore} 0 {tcore+100n} {vddd})
@@ -19,7 +19,7 @@ xdrive_reset reset_source rst_n board_logic
 xdrive_enable enable_source en board_logic
 
 xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
-xpins en clk rst_n die_en die_clk die_rst_n board_logic_pins
+xpins en clk rst_n die_en die_clk die_rst_n die_gnd board_logic_pins
 
 venvelope source 0 0.5
 xenvelope source vin board_envelope
@@ -60,8 +60,8 @@ wrdata wave.txt idd iddd device v(vout)
 * WINDOWS
 * The first window is the end of the vddd-absent phase; the two others follow the shutdown.
 let absent_start = tcore - 0.2u
-let window1_start = tend - 2u
-let window1_end = tend - 1u
+let window1_start = tend - 1u
+let window1_end = tend - 0.5u
 echo "absent_start $&absent_start" > params.txt
 echo "absent_end $&tcore" >> params.txt
 echo "window1_start $&window1_start" >> params.txt

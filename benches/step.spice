@@ -2,7 +2,7 @@ Kadrail amplifier load steps at 1.2 V, where both local loops act
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/kr_core.spice
 
-.param vset=1.2 istep=20m tstep=2u thold=0.6u tend={tstep+2*thold}
+.param vset=1.2 istep=20m tstep=1.2u thold=0.6u tend={tstep+2*thold}
 
 * SUPPLIES
 * The supplies ramp up from zero over 100 ns (uic) and the amplifier settles before the steps.

@@ -3,7 +3,7 @@ Kadrail wake-up from enable to 1.5 V with the sequencer on the 10 MHz clock
 .include $ROOT/spice/kr_core.spice
 .include $ROOT/spice/kadrail.spice
 
-.param vset=1.5 ten=0.3u tend=6.8u
+.param vset=1.5 ten=0.3u tend=6.3u
 
 * SUPPLIES AND CLOCK
 * The supplies ramp up from zero over 100 ns (uic), with en low.
@@ -17,7 +17,7 @@ xdrive_reset reset_source rst_n board_logic
 xdrive_enable enable_source en board_logic
 
 xpackage vdd vddd vin vout lx die_vdd die_vddd die_gnd die_pvdd die_pgnd die_vin die_vout die_lx board_package
-xpins en clk rst_n die_en die_clk die_rst_n board_logic_pins
+xpins en clk rst_n die_en die_clk die_rst_n die_gnd board_logic_pins
 
 venvelope source 0 {vset/3}
 xenvelope source vin board_envelope

@@ -2,7 +2,7 @@ Kadrail amplifier output impedance by injected current
 .include $ROOT/benches/board.spice
 .include $ROOT/spice/kr_core.spice
 
-.param vset=1.5 iload={vset/25} iprobe=2m tpre=1.2u tend={tpre+1u}
+.param vset=1.5 iload={vset/25} iprobe=2m tpre=0.9u tend={tpre+1u}
 
 * SUPPLIES
 * The supplies ramp up from zero over 100 ns (uic) and the amplifier settles before the record.
@@ -28,7 +28,7 @@ xinductor lx vout board_inductor
 * DC LOAD
 * A bench sink ramped in after the amplifier holds, class-D stage off. A load present from the
 * start parks the loop in the wrong follower regime at the slow corners.
-isink vout 0 pwl(0 0 0.4u 0 1u {iload})
+isink vout 0 pwl(0 0 0.3u 0 0.7u {iload})
 
 * PROBE CURRENTS
 * Three tones at 1, 5 and 10 MHz into the 25 Ohm node share one record of exactly one period of

@@ -49,8 +49,12 @@ def read_waveform(path):
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not rise")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time falls")
+    # Steps shorter than the printed resolution repeat a time; the last point of each stands.
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    if len(keep) < len(time):
+        columns = {name: [values[index] for index in keep] for name, values in columns.items()}
     return columns
 
 
@@ -352,12 +356,26 @@ def bench_wake(folder):
     falling = next(iter(crossings(time, lx, 0.1 * vdd, -1)), None)
     switching = [t for t in (rising, falling) if t is not None]
     first_edge = min(switching) if switching else None
-    wake, first_entry, excursion = wake_up(time, vout, vset, t_enable, first_edge)
-    return {"wake_us": 1e6 * wake, "hold_lead_us": 1e6 * (first_edge - first_entry),
-            "amp_lead_us": 1e6 * (edges["en_amp"] - edges["en_bias"]),
-            "classd_lead_us": 1e6 * (edges["en_classd"] - edges["en_amp"]),
-            "record_after_edge_us": 1e6 * (time[-1] - first_edge),
-            "excursion_after_wake_mv": 1000 * excursion}
+    figures = {"amp_lead_us": 1e6 * (edges["en_amp"] - edges["en_bias"]),
+               "classd_lead_us": 1e6 * (edges["en_classd"] - edges["en_amp"])}
+    if first_edge is None:
+        raise MeasureError("the class-D stage never switched")
+    figures["record_after_edge_us"] = 1e6 * (time[-1] - first_edge)
+    first_entry = next((t for t, v in zip(time, vout)
+                        if t >= t_enable and abs(v - vset) <= BAND * vset), None)
+    if first_entry is None:
+        raise MeasureError("vout never reached the band")
+    figures["hold_lead_us"] = 1e6 * (first_edge - first_entry)
+
+    # The other figures stand on their own, so a wake-up that cannot be judged leaves them printed
+    # and wake_us missing, which fails its row.
+    try:
+        wake, _, excursion = wake_up(time, vout, vset, t_enable, first_edge)
+    except MeasureError as error:
+        print(f"measure wake: no wake_us: {error}", file=sys.stderr)
+        return figures
+    figures.update({"wake_us": 1e6 * wake, "excursion_after_wake_mv": 1000 * excursion})
+    return figures
 
 
 def bench_ripple(folder):

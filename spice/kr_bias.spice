@@ -21,8 +21,10 @@ xrc core_s gnd gnd rppd w=1u l=62u                          ; 16 kOhm sets 5 uA 
 * starts as soon as en rises.
 xms1 kick gnd vdd vdd sg13_hv_pmos w=0.5u l=50u ng=1        ; 0.6 to 1 uA pull-up, always on
 xms2 kick core_n gnd gnd sg13_hv_nmos w=10u l=2u ng=1       ; matches xmn1, sinks 5 uA once the core runs
-xms3 core_p kick kick_src gnd sg13_hv_nmos w=1u l=10u ng=1  ; long, limits the kick to tens of uA
-xms4 kick_src en gnd gnd sg13_hv_nmos w=1u l=1u ng=1        ; switch, opens the kick path while disabled
+* The switch sits above the kick device, so that the node between them falls to ground while
+* disabled instead of floating a threshold below vdd.
+xms4 core_p en kick_src gnd sg13_hv_nmos w=1u l=1u ng=1     ; switch, opens the kick path while disabled
+xms3 kick_src kick gnd gnd sg13_hv_nmos w=1u l=10u ng=1     ; long, limits the kick to tens of uA
 
 * REFERENCE VOLTAGE
 * vref is 4/9 of a CTAT gate voltage plus a PTAT current into the divider.
@@ -66,5 +68,18 @@ xmp_off2 mirror_p en vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ; minimum switch
 xmn_off1 core_n enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1  ; minimum switch
 xmn_off2 tap enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1     ; minimum switch
 xmn_off3 mirror_n enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; minimum switch
+xmn_off4 tail enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1    ; input pair off with its sources at ground
+xmn_off5 load enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1    ; minimum switch
+xmn_off6 ib_amp enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1  ; minimum switch
+xmn_off7 ib_sense enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; minimum switch
+xmn_off8 ib_comp enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ; minimum switch
+xmp_off3 ib_ampp en vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1  ; minimum switch
+
+* WIRE LOADS
+cwire_amp ib_amp gnd 100f                                   ; estimate, 600 um route to kr_amp
+cwire_ampp ib_ampp gnd 100f                                 ; estimate, 600 um route to kr_amp
+cwire_sense ib_sense gnd 80f                                ; estimate, 500 um route to kr_sense
+cwire_comp ib_comp gnd 80f                                  ; estimate, 500 um route to kr_comp
+cwire_vref vref gnd 100f                                    ; estimate, 600 um route to kr_amp
 
 .ends kr_bias_open

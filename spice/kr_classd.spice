@@ -40,10 +40,12 @@ xmiller gate_high lx cap_cmim w=63u l=63u ; 6 pF, twice MPH gate-drain, bottom p
 
 * MPH OFF DETECTOR
 * While lx falls, MPH's gate sits on its Miller plateau only a few hundred mV below the off state,
-* so no logic threshold on gate_high separates the two at every corner. A small replica of MPH
-* against a weak sink raises high_off once MPH carries only a few mA.
-xmkp sense gate_high pvdd pvdd sg13_hv_pmos w=4u l=0.45u ; MPH replica
-xmkn sense pvdd pgnd pgnd sg13_hv_nmos w=0.5u l=8u ; sink of a few uA
+* so no logic threshold on gate_high separates the two at every corner. A replica of MPH against a
+* weak sink raises high_off once MPH carries less than 875 times the sink current. The sink is
+* strongest at ff, 3.6 V and -20 C, where MPH still carries some 40 mA on the plateau. A replica of
+* half this width fires on the plateau there, and MNL then follows MPH by less than 1 ns.
+xmkp sense gate_high pvdd pvdd sg13_hv_pmos w=8u l=0.45u ; trips at 10 to 27 mA in MPH
+xmkn sense pvdd pgnd pgnd sg13_hv_nmos w=0.5u l=8u ; 11 to 31 uA over corners
 xmlp high_off sense pvdd pvdd sg13_hv_pmos w=2u l=0.45u
 xmln high_off sense pgnd pgnd sg13_hv_nmos w=1u l=0.45u
 
@@ -72,8 +74,10 @@ xmgn low3 low2 pgnd pgnd sg13_hv_nmos w=62u l=0.45u ng=7
 
 * MNL GATE DRIVE
 * Both MNL edges move lx only between ground and the clamp, so neither needs speed. Slow edges keep
-* the 0.4 V step on lx from putting more than about 10 mV on the load or ringing the bond wires.
-xmhp gate_low low3 pvdd pvdd sg13_hv_pmos w=60u l=0.45u ng=6 ; turn-on in about 1.5 ns
+* the 0.5 V step on lx from ringing the lx and vout bond wires. The step follows MNL's gate from
+* about 0.7 to 1.5 V, so it is set by xmhp at ff, 3.6 V and -20 C, where twice this width put
+* 22 mV on the load.
+xmhp gate_low low3 pvdd pvdd sg13_hv_pmos w=30u l=0.45u ng=3 ; turn-on in about 4 ns
 xmhn gate_low low3 pgnd pgnd sg13_hv_nmos w=24u l=0.45u ng=3 ; turn-off in about 2 ns
 
 * POWER SWITCHES

@@ -21,6 +21,13 @@ xamp vdd gnd amp_on amp_off ib_amp ib_ampp vref vin fb tap vout g_pcs g_nsf g_ps
 xsense vdd gnd amp_on amp_off ib_sense vout g_pcs g_nsf g_psf g_ncs nsf_on psf_on isense kr_sense
 xcomp vdd gnd amp_on amp_off ib_comp isense pwm kr_comp
 
+* DECOUPLING
+* Each is damped by a series resistor near sqrt(L/C) of its bond-wire loop.
+xdecap_vdd vdd decap_vdd_mid cap_cmim w=72u l=72u m=26         ; 200 pF in 7.8 pF units
+xdamp_vdd decap_vdd_mid gnd gnd rppd w=90u l=0.5u              ; 2.2 Ohm
+xdecap_vddd vddd decap_vddd_mid cap_cmim w=72u l=72u m=3       ; 23 pF, core supply of the shifters
+xdamp_vddd decap_vddd_mid gnd gnd rppd w=30u l=0.5u            ; 6.6 Ohm
+
 * CLASS-D STAGE
 xclassd vdd gnd pvdd pgnd classd_on classd_off pwm lx kr_classd
 

@@ -47,13 +47,21 @@ def test_waveform_heads_are_bare_names(tmp_path):
     "time vout\n0 1\n1e-9 x\n2e-9 3\n",
     "time vout\n0 1\n1e-9\n2e-9 3\n",
     "time vout\n0 1\n1e-9 nan\n2e-9 3\n",
-    "time vout\n0 1\n0 2\n1e-9 3\n",
+    "time vout\n0 1\n2e-9 2\n1e-9 3\n",
 ])
 def test_garbled_waveform_fails(tmp_path, text):
     path = tmp_path / "wave.txt"
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_waveform(path)
+
+
+def test_repeated_times_keep_the_last_point(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time vout\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    wave = measure.read_waveform(path)
+    assert wave["time"] == [0.0, 1e-9, 2e-9]
+    assert wave["vout"] == [1.0, 3.0, 4.0]
 
 
 def test_missing_files_fail(tmp_path):
@@ -386,3 +394,42 @@ def test_ripple_bench_known_answer(tmp_path):
     assert figures["die_pvdd_peak_v"] == pytest.approx(3.4)
     assert figures["lx_min_v"] == -0.6
     assert figures["lx_above_vdd_v"] == pytest.approx(0.2)
+
+
+def wake_run(folder, vout, time):
+    def enable(at):
+        return [1.2 if t >= at else 0.0 for t in time]
+    lx = [3.3 if t >= 3.55e-6 and int((t - 3.55e-6) / 60e-9) % 2 == 0 else 0.0 for t in time]
+    write_run(folder, {"time": time, "v(vout)": vout, "v(lx)": lx, "en_bias": enable(0.55e-6),
+                       "en_amp": enable(1.55e-6), "en_classd": enable(3.55e-6)},
+              {"ten": 0.3e-6, "vset": 1.5, "vdd": 3.3, "vddd": 1.2})
+
+
+def test_wake_bench_prints_the_steps(tmp_path):
+    time = grid(0, 6.8e-6, 1e-9)
+    wake_run(tmp_path, settling(time, 1.5, 1.2e-6, 0.1e-6), time)
+    figures = measure.bench_wake(tmp_path)
+    assert figures["amp_lead_us"] == pytest.approx(1.0, abs=0.002)
+    assert figures["classd_lead_us"] == pytest.approx(2.0, abs=0.002)
+    assert figures["wake_us"] == pytest.approx(0.9 + 0.1 * math.log(50), abs=0.005)
+    assert figures["hold_lead_us"] == pytest.approx(3.55 - 1.2 - 0.1 * math.log(50), abs=0.005)
+
+
+def test_wake_bench_leaves_out_a_wake_it_cannot_judge(tmp_path, capsys):
+    time = grid(0, 6.8e-6, 1e-9)
+    ripple = [v + (0.035 if t > 6.6e-6 else 0) for t, v in zip(time, settling(time, 1.5, 1.2e-6, 0.1e-6))]
+    wake_run(tmp_path, ripple, time)
+    figures = measure.bench_wake(tmp_path)
+    assert "wake_us" not in figures
+    assert figures["classd_lead_us"] == pytest.approx(2.0, abs=0.002)
+    assert figures["hold_lead_us"] == pytest.approx(3.55 - 1.2 - 0.1 * math.log(50), abs=0.005)
+    assert "no wake_us" in capsys.readouterr().err
+
+
+def test_wake_bench_needs_switching(tmp_path):
+    time = grid(0, 6.8e-6, 1e-9)
+    wake_run(tmp_path, settling(time, 1.5, 1.2e-6, 0.1e-6), time)
+    (tmp_path / measure.WAVE_FILE).write_text(
+        (tmp_path / measure.WAVE_FILE).read_text().replace("3.300000000e+00", "0.000000000e+00"))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_wake(tmp_path)

@@ -160,6 +160,21 @@ meas tran load_level avg v(vout) from=$&settle to=$&settled
 let value = (load_bottom-load_level)*1e3
 echo "spike_fall_mv = $&value"
 
+* MNL's turn-on steps lx from the clamp to ground 4 to 9 ns after lx falls, past the window above.
+* Largest departure of the 25 Ohm node in the 3 ns after MNL's gate crosses 0.6 V, from its level
+* over the 1.4 ns before.
+let start = low_on-1.5e-9
+let stop = low_on-0.1e-9
+meas tran load_level avg v(vout) from=$&start to=$&stop
+let stop = low_on+3e-9
+meas tran load_top max v(vout) from=$&low_on to=$&stop
+meas tran load_bottom min v(vout) from=$&low_on to=$&stop
+let value = (load_top-load_level)*1e3
+if load_level-load_bottom > load_top-load_level
+  let value = (load_bottom-load_level)*1e3
+end
+echo "spike_low_on_mv = $&value"
+
 * Largest departure from the cycle mean, the block's share of the ripple peak
 let start = pwm_rise-2e-9
 let stop = start+100e-9
