@@ -1,11 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the requirements and the plan only. The
-findings and the fixes taken into the plan are listed below, each with the run that covers it and
-that run's last result. A second review of the plan added cases S1 and S2. Figures are from the
-schematic, and each names the testbench and corner that produced it. A result marked open is not
-met yet and stands in ``signoff/pending`` or in the list at the end.
+The plan was reviewed three times by reading and by small runs: before any design work (R1 to
+R10, and S1 and S2 from a second pass), after the first cut (C1 to C17, from its netlists, benches
+and waveforms), and after the plan took in the first-cut findings (A1 to A5). Each finding is kept
+below with its failing case, its severity, the fix and the run that covers it, with that run's
+result. Figures come from the schematic. A figure named "CI run" comes from the whole sign-off run
+of the commit named at the end of this page; a figure named after a block testbench comes from
+``scripts/ngrun`` on that testbench. A result marked open stands in ``signoff/pending``.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -22,100 +27,279 @@ met yet and stands in ``signoff/pending`` or in the list at the end.
      - Blocks the design
      - kr_comp compares with Ith1 + Ith2 while pwm is low and with Ith1 while pwm is high, and
        kr_sense adds Ioff = Ith1 + Ith2/2.
-     - ``make check-comp``: rising trip 365 to 377 uA, falling trip 96 to 98 uA over the four
-       corners (``kr_comp_trip``). ``ripple`` at tt: 8.37 MHz, 44.6 mA peak to peak.
+     - Rows comparator_upper_trip and comparator_lower_trip (``comp_trip``) at every corner and
+       over 10 mismatch samples. ``ripple`` prints fsw_mhz. CI run: @R1@
    * - R2
      - The first output-impedance targets fit 0.41 Ohm in series with 46 nH, which gives about
        34 mV rms of ripple at 1.5 V. Meeting the zout rows does not imply meeting ripple.
      - Misses ripple margin
      - Targets of 0.7 Ohm at 5 MHz and 1.5 Ohm at 10 MHz, with zero and full amplifier current.
-       Each follower is a flipped voltage follower whose drain drives both common-source devices.
-     - ``zout`` prints z10m_ohm. Project rows hold zout at -20, 0 and +20 mA. At tt and 1.5 V:
-       0.47 Ohm at 5 MHz and 1.36 Ohm at 10 MHz idle, 0.18 and 0.42 Ohm at full load.
-       ``ripple`` at tt: 17.1 mV rms.
+     - ``zout`` prints z10m_ohm, and project rows hold zout at -20, 0 and +20 mA. CI run: @R2@
    * - R3
      - A ripple peak of 39 to 52 mV leaves the 30 mV wake-up band, and a first entry into the
-       band at 2.2 us would hide it.
+       band would hide it.
      - Misses wake_up
-     - R2's targets, and wake_us is the last entry into the band over a record that runs at least
-       1.5 us past the first class-D edge.
-     - ``wake`` prints wake_us, hold_lead_us, the record length after the first edge (4.5 us)
-       and the largest excursion after wake_us. The amplifier holds 1.5 V within 2% 0.86 to
-       0.93 us before the first class-D edge, but the ripple peaks at 28 to 31 mV, so the last
-       band entry comes at 6.14 to 6.20 us at every corner. Open.
+     - R2's targets. wake_us is the last entry into the band, the record runs at least 1.5 us
+       past the first class-D edge and 1 us past the last entry, and vout must end in the band.
+     - ``wake`` and the ripple_peak row. CI run: @R3@
    * - R4
      - A follower gate switch that tracks vdd trips at the 1.5 V operating point at ss and
        3.0 V, and toggles with every ripple cycle.
      - Misses rows at the slow corners
-     - SW1 and SW2 compare vout/3 with dividers of vref from kr_bias, with about 50 mV of
-       hysteresis. Each follower's gate keeps tracking while it is switched out, so only its drain
-       and its reference are switched.
-     - ``make check-handover`` (``kr_amp_handover``) at tt: SW1 off at 1.307 V rising, on at
-       1.249 V falling; SW2 on at 1.161 V rising, off at 1.104 V falling.
+     - SW1 and SW2 trip at fixed output voltages from vref, with about 50 mV of hysteresis.
+     - ``zout``, ``pm`` and ``bw`` print the states of both switches and fail when either moves
+       during the record. @R4@
    * - R5
      - Where both loops act, KCL fixes only MPCS minus MNCS, and a follower error of 60 mV can
        drive about 8 mA from MPCS into MNCS.
      - Quiescent and zout at risk
-     - The floating class-AB pair between the two common-source gates is the minimum selector.
-       The follower gates are spaced so that in the overlap the followers carry less than their
-       reference, which starves rather than fights.
-     - ``make check-handover``: the smaller common-source current stays near its idle level but
-       peaks at 11 to 21 mA for about 10 ns at the SW1 switch, with an output glitch of 0.35 to
-       0.52 V, over the four corners. Open.
+     - The floating class-AB pair is the minimum selector, and the follower gate spacing comes
+       from same-type replicas (C9).
+     - ``quiescent`` prints the idle currents of MPCS and MNCS. @R5@
    * - R6
      - If the clock stops when en falls, kr_seq stays in RUN and the class-D stage keeps switching.
      - Power-down invariant at risk
      - en_classd is the registered RUN state ANDed with the raw en. The amplifier and bias steps
        need the clock for 1 us after en falls.
-     - ``seq_sim``: the RTL bench stops the clock at the en fall and checks en_classd (0 failures).
-       ``make check-clock-stop`` runs ``clock_stop`` on the whole circuit. At tt MPH's gate is
-       within 0.01 V of vdd and MNL's gate within 0.01 V of ground from 100 ns after the en fall
-       with the clock stopped (the other corners were not run).
+     - ``seq_sim`` stops the clock at the en fall. Rows classd_off_without_clock_high and
+       classd_off_without_clock_low (``clock_stop``) at every corner; the testbench fails unless
+       the stage was switching when en fell. CI run: @R6@
    * - R7
      - With vdd up and vddd at 0, a latch-type level shifter keeps whatever state the vdd ramp
        left, and MPH can drive 135 mA into the load.
      - Both invariants at risk
-     - kr_lshift has a node pulled low only by vddd. Without vddd it is lifted by leakage, a weak
-       hold device and a capacitor to vdd, and it forces every output off. A static inverter with
-       vddd as its input, as first planned, would draw current whenever vddd is present.
-     - ``powerdown`` starts every shifter on with vddd at 0 and prints device_ua: at most
-       0.11 uA (ff_hot) summed over the six output devices. ``kr_lshift_nocore``: out falls
-       within 1.9 ns at every corner.
+     - kr_lshift has a node pulled low only by vddd, which forces every output off without it.
+     - ``powerdown`` ramps vdd with vddd absent and prints device_ua. ``kr_lshift_nocore``
+       starts a latch on with vddd absent: outputs off in 1.2 to 1.6 ns over the four crossings
+       as well. CI run: @R7@
    * - R8
      - With the clock running, 9 to 12 flops draw 2 to 4 uA at ff_hot, which d_cosim does not see.
      - powerdown_current at risk
-     - kr_seq gates the clock of every flop outside the synchroniser in OFF (sg13g2_lgcp_1), and
-       ``powerdown`` runs the synthesised netlist on the kit's standard-cell transistors.
-     - ``powerdown`` prints idd_ua from both supplies 3 us after reset with the clock running:
-       2.1 uA at ff_hot, but 32 uA at tt and 157 uA at ss_cold, almost all from vdd, which is
-       open.
+     - kr_seq gates the clock of every flop outside the synchroniser in OFF, and ``powerdown``
+       runs the synthesised netlist on the kit's standard-cell transistors.
+     - ``powerdown`` prints idd_ua from both supplies and idd_core_ua. CI run: @R8@
    * - R9
      - Extracted output arrays and repeated efficiency runs could take CI to 35 to 70 minutes.
      - CI time at risk
-     - Output devices with wide fingers, faults aimed at short rows, measured nodes saved only.
-     - The README records each bench's CPU time from the CI run: 43.3 minutes of
-       wall time on 8 cores, with the burst at 27 CPU minutes and the efficiency and wake-up runs
-       at up to 14.4, over the 10-minute budget. Open.
+     - Output devices with wide fingers, faults aimed at short rows, measured nodes saved only,
+       shorter pre-roll.
+     - The README records each bench's CPU time from the CI run. @R9@
    * - R10
-     - lx swings past both rails in every dead time, so MPH and MNL see up to 4.3 V at ff_hot.
-     - Recorded, no row
-     - Short dead time only (1.2 to 2.2 ns in ``kr_classd_switch``).
-     - ``eff`` prints lx_min_v and lx_max_v: -1.8 V to vdd at tt and ss_cold. The driver bench
-       shows the same -1.6 V spikes of 0.1 to 0.2 ns at every corner, beyond the -0.7 V assumed.
+     - lx swings past both rails in every dead time.
+     - Recorded, now a row
+     - The Schottky clamp (A1).
+     - Rows on lx_min_v and lx_above_vdd_v in ``eff`` and ``ripple`` (C5).
    * - S1
-     - Above 1.3 V a bare follower sinks the ripple current. At 5 mA its gm is at most 0.19 S,
-       which gives about 80 nH and 65 mV of ripple, and the zout bench only tests sourcing.
+     - Above 1.3 V a bare follower sinks the ripple current, with too little gm.
      - Misses ripple
-     - Each follower's drain drives both common-source devices, so MNCS sinks in a local loop
-       above 1.3 V and MPCS sources in a local loop below 1.1 V.
-     - Project rows zout_5mhz_ripple_current and amp_phase_margin_ripple_current at -20, 0 and
-       +20 mA. At tt and 1.5 V, sinking 20 mA: 0.18 Ohm at 5 MHz, 88.8 deg.
+     - Each follower's drain drives both common-source devices.
+     - Rows zout_5mhz_ripple_current and amp_phase_margin_ripple_current. CI run: @S1@
    * - S2
      - At 1.2 V both followers, both common-source devices and the selector act, and no bench
-       runs there. The pm bench breaks only the outer loop.
+       ran there.
      - Stability at a permitted output unchecked
-     - Project rows for zout and pm at 1.2 V, and the ``step`` bench, which steps the load by
-       +20 and -20 mA at 1.2 V and fails on ringing left in the last third of each step.
-     - ``pm`` at 1.2 V: 86.9 to 90.5 deg over the corners. ``step``: 1.9 mV of ringing at tt,
-       5.2 mV at ss_hot against 5 mV, and 0.3 to 0.96 V of excursion during the steps, because
-       both common-source devices idle near zero in the overlap. Open.
+     - Project rows for zout and pm at 1.2 V, and the ``step`` testbench.
+     - CI run: @S2@
+
+First-cut review
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last result
+   * - C1
+     - The logic bridge had an undefined band between its thresholds, so Icarus counted two
+       rising edges for each clock edge and kr_seq stepped at twice its speed (0.5 and 1.0 us).
+     - Hides wake-up and hold-lead faults
+     - One threshold at vddd/2.
+     - Rows bias_to_amp_step (0.9 to 1.1 us) and amp_to_classd_step (1.9 to 2.1 us) on
+       ``wake``. CI run: @C1@
+   * - C2
+     - Every bench fed the die from ideal supplies, so nothing limited di/dt.
+     - Bench conditions
+     - ``board_package``: two bond wires of 1 nH and 50 mOhm on vdd, gnd, pvdd, pgnd, lx and
+       vout, one on vddd, vin, en, clk and rst_n, 1 pF of pad capacitance on each signal pin,
+       damped on-die decoupling on pvdd (500 pF, 1.4 Ohm), vdd (200 pF, 2.2 Ohm) and vddd
+       (23 pF, 6.6 Ohm). Every whole-circuit bench uses it and starts after a supply ramp and
+       pre-roll.
+     - ``ripple`` prints the swing of both die grounds; rows die_supply_start and
+       die_power_supply_start hold the die supplies in the first microsecond. CI run: @C2@
+   * - C3
+     - No cell carried an estimated wire load.
+     - Bench conditions
+     - Estimates, marked as such, on the nets listed in the README.
+     - Read in the cell files.
+   * - C4
+     - eff, ripple and quiescent drove the enables through 50 Ohm, and bias_start drove ideal en
+       and enb.
+     - Bench conditions
+     - Every kr_core bench drives the enables through 2 kOhm with 0.2 ns edges
+       (``board_cell_output``), and ``bias_start`` drives kr_bias from a kr_lshift.
+     - Read in the decks. ``bias_start`` CI run: @C4@
+   * - C5
+     - On an MPH turn-off edge at ff_hot MNL conducted in reverse only late, lx fell to -1.5 to
+       -1.8 V, and the run stopped with "timestep too small".
+     - Blocks ss_hot and ff_hot
+     - Six 10 x 10 schottky_nbl1 units from pgnd to lx (120 mA at -0.65 V). No solver option was
+       added.
+     - Rows lx_undershoot and lx_overshoot in ``eff`` and ``ripple``; ``kr_classd_enfall``
+       drops en with 124 to 167 mA in the coil: lx stays within -0.75 V and vdd - 0.08 V at
+       eight corners. CI run: @C5@
+   * - C6
+     - Each rising lx edge put +205 to +225 mV for 0.3 ns on vout through the winding
+       capacitance, so the last band entry was the last edge of the record.
+     - Misses wake_up
+     - MPH's last driver stage is weak and a 6 pF Miller capacitor sets the lx slew, so both lx
+       edges take 1.6 to 3.7 ns. An MPH off detector and gate hold keep break-before-make.
+     - Row ripple_peak (at most 24 mV at the 25 Ohm node); ``kr_classd_switch``: spikes
+       under 3.3 mV at eight corners. CI run: @C6@
+   * - C7
+     - vbn and vbp floated in the disabled amplifier and a crowbar drew 150 uA at ss_cold; other
+       nodes floated in kr_amp, kr_classd and kr_comp.
+     - powerdown_current met by luck
+     - Every internal node of every block is driven to a rail in power-down.
+     - ``powerdown`` runs the bias and the amplifier, disables them and fails unless two
+       windows agree within 10%; row powerdown_current_every_corner. ``kr_sense_powerdown``
+       checks 56 nodes. CI run: @C7@
+   * - C8
+     - zout and pm at ss read 7 Ohm because the sink drew the full load from t = 0 and parked the
+       loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
+       to 58 mA.
+     - Misjudged rows, and a headroom fault
+     - The sink ramps in after the amplifier holds; @C8FIX@
+     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: @C8@
+   * - C9
+     - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
+       1.1 and 1.3 V.
+     - Overlap unstable at risk
+     - @C9FIX@
+     - @C9@
+   * - C10
+     - SW1 opening removed the 1 mA reference and the follower at once, a 0.35 to 0.52 V glitch.
+     - Output glitch at every hand-over
+     - @C10FIX@
+     - @C10@
+   * - C11
+     - The local loops were never measured, and one rang at 330 MHz at ff_hot and 2.3 V.
+     - Oscillation
+     - @C11FIX@
+     - @C11@
+   * - C12
+     - Each high-side turn-on added a +35 mV bump, because MPCS's gate moved only through the
+       class-AB pair.
+     - Misses ripple_peak
+     - @C12FIX@
+     - Row ripple_peak. CI run: @C12@
+   * - C13
+     - The step bench's ringing is the coil resonating with the off-state lx capacitance, driven
+       by the starved overlap (C9).
+     - Misattributed
+     - The comment now says so; the cure is C9.
+     - Row amp_step_ringing_overlap. CI run: @C13@
+   * - C14
+     - The sense replicas were MPCS/133, MNCS/160, MNSF/75 and MPSF/67, their drains sat far
+       from vout, and the follower replicas were not switched.
+     - Ratio error moves efficiency
+     - Replicas of 1/100 in fingers (the followers through 10:3 and 5:2 finger-ratio mirrors),
+       drains held at vout by flipped followers, cascoded mirrors, follower replicas switched
+       with their followers.
+     - Rows sense_ratio and sense_ratio_mismatch (``kr_sense_ratio``). CI run: @C14@
+   * - C15
+     - A wrapped phase read as margin, a band exit read as wake-up, a ringing figure passed with
+       the amplifier off, and a bandwidth normalised to 1 MHz passed a 2.8 MHz pole.
+     - Four benches could pass a broken circuit
+     - ``scripts/measure.py`` computes every figure that needs more than one measure from the
+       waveforms each run writes in its own folder: the phase is unwrapped from a low tone that
+       must read as a regulating loop, the band must hold to the end of the record, the output
+       must sit at its set point before a step, the bandwidth is taken against the DC gain, and
+       every small-signal record fails with more than 2 mV rms outside its tones.
+     - ``tests/test_measure.py``: the four cases fail, with known answers and garbled inputs.
+   * - C16
+     - kr_bias's output-current regulator had no stability bench.
+     - Stability unshown
+     - ``kr_bias_loop`` breaks the loop between tap and fb and fails on a margin outside 0 to
+       180 deg.
+     - Row bias_regulator_phase_margin. CI run: @C16@
+   * - C17
+     - The review quoted stale figures, the README named its run by date, ``make checks``
+       judged nothing, and the INITIAL CONDITION sections set nothing.
+     - Records unreliable
+     - Figures name the commit of their run, the design checks are rows, ``make checks`` is
+       gone, ``scripts/ngrun`` fails when a deck prints no figure, and every switching bench
+       sets pwm low by .ic with the coil at 0 A.
+     - This page and the README.
+
+Review of the plan's changes
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last result
+   * - A1
+     - With MNL's gate at 0 V its reverse channel leaves lx at -0.86 to -0.93 V at ss, and an
+       adaptive turn-on fights break-before-make.
+     - Misses the lx limit
+     - The Schottky clamp, and no adaptive turn-on.
+     - As C5.
+   * - A2
+     - On-die vout capacitance does not reach the load behind the bond wires.
+     - Misses ripple_peak
+     - Shaped MPH edges, small vout capacitance, the band judged at the 25 Ohm node.
+     - As C6.
+   * - A3
+     - Shared bond wires ring the analog ground by +-35 to +-66 mV.
+     - Misses the wake-up band
+     - pvdd and pgnd on their own pins, damped decoupling.
+     - ``ripple`` prints die_gnd_swing_mv and die_pgnd_swing_mv. CI run: @A3@
+   * - A4
+     - Starting from .ic under uic rings the package to 6.9 V.
+     - Bench conditions
+     - Every switching bench ramps the supplies from zero over 100 ns and starts its record after
+       a pre-roll (1.2 us in eff and ripple), with pwm low and the coil at 0 A.
+     - Rows die_supply_start and die_power_supply_start. CI run: @A4@
+   * - A5
+     - An exact 2.0 us lead check fails at half the corners.
+     - Bench fails a good circuit
+     - 0.9 to 1.1 us and 1.9 to 2.1 us.
+     - As C1.
+
+Crossed corners
+---------------
+
+Each block's shortest testbench was run once, outside CI, at four crossings that the supply and
+temperature ranges allow: ff_hot_low (ff, 3.0 V, 85 C), ff_cold (ff, 3.6 V, -20 C),
+ss_cold_rcfast (ss transistors with fast passives, 3.0 V, -20 C) and ff_hot_rcslow (ff
+transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by those names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Testbench
+     - Result at the four crossings
+   * - ``kr_classd_switch``
+     - The falling dead time was 0.94 ns at ff_cold, below the 1 ns that break-before-make must
+       give, because the MPH off detector fired on the Miller plateau there. Mended (see
+       ``doc/failures.rst``); now 1.91 ns at ff_cold and 1.50 to 4.14 ns for both dead times
+       over the eight corners.
+   * - ``kr_classd_enfall``
+     - lx between -0.75 V and 3.52 V with 132 to 167 mA in the coil at en fall.
+   * - ``kr_lshift_switch``, ``kr_lshift_nocore``
+     - Delays 1.1 to 4.9 ns; outputs forced off 1.2 to 1.6 ns after vddd is lost.
+   * - ``kr_bias_start``, ``kr_bias_loop``
+     - Start-up 0.14 to 0.20 us; regulator margin 72.3 to 75.9 deg.
+   * - ``kr_sense_ratio``
+     - Worst ratio error 1.7 to 3.4%.
+@CROSSED@

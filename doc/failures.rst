@@ -177,3 +177,62 @@ The phase-margin and output-impedance testbenches read only the tones they injec
 that rang at another frequency still gave a figure. The measurement now takes the mean and every
 injected tone out of vout and fails when more than 2 mV rms is left. The first runs at tt failed it
 at 1.5 V with 0 and +20 mA of load, where vout carries 3 mV at 41 to 42 MHz.
+
+Slow MPH gate defeated break-before-make
+----------------------------------------
+
+With a weak last stage, MPH's gate rests on its Miller plateau, about 2.2 V at tt, just below the
+trip point of the low-side NAND, so MNL turned on while lx was still falling. The falling dead
+time was -1.1 to -1.8 ns and the idle switching energy 1.3 to 1.7 nJ a cycle. A small replica of
+MPH against a weak sink now tells when MPH has turned off, and the low-side NAND waits for it.
+
+Miller capacitor turned MPH back on
+-----------------------------------
+
+At zero coil current MNL pulls lx down at up to 7 V/ns, and the 6 pF Miller capacitor pulled MPH's
+gate down to 1.9 to 2.3 V, which gave shoot-through. A 400 um PMOS now holds the gate at pvdd once
+MPH is off and commanded off, and MNL waits for that hold. The gate dips only to 2.68 V at tt.
+
+MPH off detector fired on the Miller plateau at ff_cold
+-------------------------------------------------------
+
+The detector's sink follows pvdd and mobility and carries 11 uA at ss_hot and 31 uA at ff, 3.6 V
+and -20 C, so with a 1/1750 replica "off" meant 20 to 54 mA in MPH. At that crossing MPH still
+carried about 40 mA on its plateau, and the falling dead time was 0.94 ns. The replica was doubled
+to 1/875, which trips at 10 to 27 mA, and the falling dead time is 1.91 to 4.14 ns over eight
+corners (``kr_classd_switch``).
+
+MNL turn-on rang the package
+----------------------------
+
+A fast MNL gate stepped lx 0.5 V from the clamp to ground in 0.2 ns and rang the lx and vout bond
+wires near 3 GHz, which put 30 mV on the load at ff_cold. The spike window of the switch testbench
+looked only 4 ns past the lx fall and missed the same ring at tt. MNL's turn-on driver was halved,
+and the testbench now measures the load from MNL's own turn-on (-10 mV at ff_cold).
+
+Sense replicas off ratio and off the output drain voltage
+---------------------------------------------------------
+
+The replicas were sized by width, with ratios of 67 to 160, and their drains sat at mirror diode
+voltages instead of vout. They are now 1/100 of their devices in fingers, with their drains held
+at vout by flipped followers and every mirror cascoded. A single 3 um follower replica carried 1.5
+to 1.9 times its share from the narrow-width threshold shift, so each follower replica is a 10 um
+finger followed by a 10:3 or 5:2 finger-ratio mirror. The ratio is 97 to 103.5 at every corner
+(``kr_sense_ratio``).
+
+Uncascoded sense mirrors
+------------------------
+
+The weak-inversion hv mirrors gained up to 19% for 1.3 V of drain difference, and Ioff ran 10%
+high. Every sense mirror is now cascoded. With 90/0.45 um mirrors the worst error over 10 mismatch
+samples was 9.9%; 180/0.9 um mirrors give 4.1%. Their larger gates and 20 uA of hold bias slowed
+the release of isense to 15 to 20 ns, so the hold bias went to 40 uA and isense settles in 3 to
+6 ns.
+
+Power-down supply current still falling after a run
+---------------------------------------------------
+
+The reworked powerdown testbench runs the bias and the amplifier for 0.5 us and then disables them.
+With the first amplifier the vdd current was 97 and 77 uA in two windows 0.5 us apart at tt, so the
+figure of the first cut was a leakage taken while charge was still draining. The testbench now
+leaves idd_ua out, which fails its rows, unless the two windows agree within 10%.

@@ -452,8 +452,18 @@ def bench_powerdown(folder):
     supply = [average("idd", spans[name]) for name in ("window1", "window2")]
     core = [average("iddd", spans[name]) for name in ("window1", "window2")]
     devices = [average("device", span) for span in spans.values()]
-    return {"idd_ua": max(supply), "idd_window_spread_pct": windows_agree(supply),
-            "idd_core_ua": max(core), "device_ua": max(devices)}
+    figures = {"device_ua": max(devices), "idd_core_ua": max(core),
+               "idd_window1_ua": supply[0], "idd_window2_ua": supply[1]}
+
+    # A supply current that is still moving is no leakage figure, so idd_ua is left out and its
+    # rows fail, while the device figure stands.
+    try:
+        figures["idd_window_spread_pct"] = windows_agree(supply)
+    except MeasureError as error:
+        print(f"measure powerdown: no idd_ua: {error}", file=sys.stderr)
+        return figures
+    figures["idd_ua"] = max(supply)
+    return figures
 
 
 def windows_agree(values, tolerance=0.10):

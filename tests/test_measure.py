@@ -347,8 +347,9 @@ def test_powerdown_bench_picks_the_larger_window(tmp_path):
     decaying = [150e-6 * math.exp(-t / 2e-6) for t in time]
     write_run(tmp_path, {"time": time, "idd": decaying, "iddd": [0.0] * len(time),
                          "device": device}, params)
-    with pytest.raises(measure.MeasureError):
-        measure.bench_powerdown(tmp_path)
+    figures = measure.bench_powerdown(tmp_path)
+    assert "idd_ua" not in figures
+    assert figures["device_ua"] == pytest.approx(0.5, rel=0.01)
 
 
 # EFFICIENCY AND RIPPLE
