@@ -1,7 +1,7 @@
 * kr_comp trip points, step delay, supply current and disable
-.include corner.spice
 .include $ROOT/spice/kr_comp.spice
 .include $ROOT/spice/kr_classd.spice
+.include $ROOT/benches/board.spice
 
 .param tdis=4.5u
 
@@ -31,8 +31,11 @@ xcomp vdd_comp 0 en enb ib isense pwm kr_comp
 
 * LOAD
 * The class-D stage is held off so that the slow ramp needs no inductor state. Its input gates
-* load pwm exactly as when it runs.
-xdrive vdd 0 en_low enb_high pwm lx kr_classd
+* load pwm exactly as when it runs. Its own supply pins reach the bench supply through their
+* bond wires.
+xdrive vdd 0 pvdd_die pgnd_die en_low enb_high pwm lx kr_classd
+xpvdd vdd pvdd_die board_bondpair
+xpgnd 0 pgnd_die board_bondpair
 rlx lx out 1
 vout out 0 1.5
 
@@ -44,15 +47,24 @@ vout out 0 1.5
 run
 let half = v(vdd)[0]/2
 
+* A failed measure leaves its vector at the -1 set here.
+let trip_rise = -1
+let trip_fall = -1
+let step_in_rise = -1
+let step_out_rise = -1
+let step_in_fall = -1
+let step_out_fall = -1
+
 meas tran trip_rise find i(vsense) when v(pwm)=half rise=1
 meas tran trip_fall find i(vsense) when v(pwm)=half fall=1
-if trip_rise > 0
+if trip_rise > 0 & trip_fall > 0
   let value = trip_rise*1e6
   echo "trip_rise_ua = $&value"
-end
-if trip_fall > 0
   let value = trip_fall*1e6
   echo "trip_fall_ua = $&value"
+else
+  echo "error: pwm did not both rise and fall on the slow ramp"
+  quit 1
 end
 
 * step delays, from the input current crossing its threshold to pwm at half supply
@@ -60,13 +72,14 @@ meas tran step_in_rise when i(vsense)=350u rise=1 from=3.4u
 meas tran step_out_rise when v(pwm)=half rise=1 from=3.4u
 meas tran step_in_fall when i(vsense)=100u fall=1 from=3.9u
 meas tran step_out_fall when v(pwm)=half fall=1 from=3.9u
-if step_out_rise > step_in_rise
+if step_in_rise > 0 & step_out_rise > step_in_rise & step_in_fall > 0 & step_out_fall > step_in_fall
   let value = (step_out_rise-step_in_rise)*1e9
   echo "delay_rise_ns = $&value"
-end
-if step_out_fall > step_in_fall
   let value = (step_out_fall-step_in_fall)*1e9
   echo "delay_fall_ns = $&value"
+else
+  echo "error: pwm did not follow the steps"
+  quit 1
 end
 
 * supply current with isense at Ioff and pwm low
