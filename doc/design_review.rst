@@ -163,7 +163,9 @@ First-cut review
      - vbn and vbp floated in the disabled amplifier and a crowbar drew 150 uA at ss_cold; other
        nodes floated in kr_amp, kr_classd and kr_comp.
      - powerdown_current met by luck
-     - Every internal node of every block is driven to a rail in power-down.
+     - Every internal node of kr_classd, kr_sense, kr_comp and kr_bias is driven to a rail in
+       power-down. In kr_amp vbn is held low and vbp high, which turns the class-AB pair off, and
+       n2 is held at vdd.
      - ``powerdown`` runs the bias and the amplifier, disables them and fails unless two
        windows agree within 10%; row powerdown_current_every_corner. ``kr_sense_powerdown``
        checks 56 nodes. CI run: @C7@
@@ -172,29 +174,29 @@ First-cut review
        loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
        to 58 mA.
      - Misjudged rows, and a headroom fault
-     - The sink ramps in after the amplifier holds; @C8FIX@
+     - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored yet.
      - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: @C8@
    * - C9
      - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
        1.1 and 1.3 V.
      - Overlap unstable at risk
-     - @C9FIX@
-     - @C9@
+     - Open in the product. A second amplifier cut, not yet taken in, sets each follower gate one Vgs from drive through a same-type replica of the follower.
+     - ``quiescent`` prints the idle currents of MPCS and MNCS. In the second cut they are 0.90 and 1.08 mA at tt at 1.2 V, but 0.25 and 0.40 mA at ss_cold and 2.66 and 2.86 mA at ff_hot, outside a factor of two of the 1 mA design value. Open.
    * - C10
      - SW1 opening removed the 1 mA reference and the follower at once, a 0.35 to 0.52 V glitch.
      - Output glitch at every hand-over
-     - @C10FIX@
-     - @C10@
+     - Open in the product. The second cut keeps the 1 mA reference on each follower drain, opens only the drain switch, holds a switched-out drain with a keeper amplifier, and ramps the switch gates over about 200 ns.
+     - In the second cut ``kr_amp_handover`` ramps vin through both thresholds and back at 60 mV/us: glitch 15.4, 15.9, 14.3 and 32.8 mV at tt, ss_cold, ss_hot and ff_hot. Open.
    * - C11
      - The local loops were never measured, and one rang at 330 MHz at ff_hot and 2.3 V.
      - Oscillation
-     - @C11FIX@
-     - @C11@
+     - Open. The second cut puts 7.2 pF across the class-AB pair and 2 pF on each follower gate.
+     - ``zout`` and ``pm`` now fail a record that carries more than 2 mV rms outside its tones: the product amplifier leaves 2 to 3 mV at 41 to 42 MHz at 1.5 V with 0 and +20 mA. The second cut's ``kr_amp_local`` reads 29.1 to 32.8 deg in the MNSF loop at 0.5 V sourcing 92 mA, and it still rings near 27 MHz at no load in the whole circuit. Open.
    * - C12
      - Each high-side turn-on added a +35 mV bump, because MPCS's gate moved only through the
        class-AB pair.
      - Misses ripple_peak
-     - @C12FIX@
+     - Open. In the second cut the coupling capacitor of C11 moves the far gate, but its lower crossover (7 to 12 MHz) doubled the ripple at tt to 20 mV rms with a 57 mV peak, so it is not taken in.
      - Row ripple_peak. CI run: @C12@
    * - C13
      - The step bench's ringing is the coil resonating with the off-state lx capacitance, driven

@@ -236,3 +236,11 @@ The reworked powerdown testbench runs the bias and the amplifier for 0.5 us and 
 With the first amplifier the vdd current was 97 and 77 uA in two windows 0.5 us apart at tt, so the
 figure of the first cut was a leakage taken while charge was still draining. The testbench now
 leaves idd_ua out, which fails its rows, unless the two windows agree within 10%.
+
+Amplifier crowbar in power-down
+-------------------------------
+
+vbn and vbp floated when the amplifier was disabled, so the class-AB pair could conduct between
+the two gate pull-ups, and a path through it drew 150 uA at ss_cold. The reworked powerdown
+testbench saw the supply current still falling from 97 to 77 uA at tt after the amplifier had run.
+vbn is now held low and vbp high while disabled, which turns the pair off, and n2 is held at vdd.

@@ -89,6 +89,11 @@ xmpvbp1 vbp1 vbp1 vdd vdd sg13_hv_pmos w=50u l=0.45u ng=5     ; MPCS / 40, 2 mA 
 xmpvbp2 vbp vbp vbp1 vdd sg13_hv_pmos w=20u l=0.45u ng=2      ; replica of xmpab
 xmnvbp_snk vbp ib gnd gnd sg13_hv_nmos w=25u l=1u ng=3        ; 50 uA
 
+* The class-AB bias nodes would float when disabled and let the pair conduct between the two
+* gate pull-ups, so each is held at the rail that turns its device off.
+xmvbn_off vbn enb gnd gnd sg13_hv_nmos w=1u l=0.45u
+xmvbp_off vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u
+
 * LOCAL LOOP COMPENSATION
 * The output node has no resistive load on the zout bench, so each loop is two integrators;
 * the series resistors add the zero that keeps them stable.
@@ -149,6 +154,7 @@ xmpi5 c2l c2h vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmni5 c2l c2h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmpn2a n2 enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmpn2b psf_on c2l n2 vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xmn2_off n2 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xmnn2a psf_on enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmnn2b psf_on c2l gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmpi6 psf_off psf_on vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
