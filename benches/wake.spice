@@ -37,7 +37,8 @@ xload vout 0 board_load
 .csparam vdd_bench={vdd}
 .csparam vddd_bench={vddd}
 .options method=gear reltol=1e-4
-.save v(vout) v(lx) v(die_gnd) v(xdut.en_bias) v(xdut.en_amp) v(xdut.en_classd)
+.save v(vout) v(die_gnd) v(die_pvdd) v(die_pgnd) v(xdut.en_bias) v(xdut.en_amp) v(xdut.en_classd)
+.save v(xdut.xcore.xloop.xclassd.gate_high) v(xdut.xcore.xloop.xclassd.gate_low)
 .tran 0.5n {tend} uic
 
 .control
@@ -48,7 +49,13 @@ option numdgt=7
 let en_bias = v(xdut.en_bias) - v(die_gnd)
 let en_amp = v(xdut.en_amp) - v(die_gnd)
 let en_classd = v(xdut.en_classd) - v(die_gnd)
-wrdata wave.txt v(vout) v(lx) en_bias en_amp en_classd
+
+* SWITCH DRIVE
+* The class-D stage is judged by its switch gates, because lx rings with the coil when the
+* amplifier first lifts vout.
+let mph_drive = v(die_pvdd) - v(xdut.xcore.xloop.xclassd.gate_high)
+let mnl_drive = v(xdut.xcore.xloop.xclassd.gate_low) - v(die_pgnd)
+wrdata wave.txt v(vout) mph_drive mnl_drive en_bias en_amp en_classd
 echo "ten $&ten" > params.txt
 echo "vset $&vset" >> params.txt
 echo "vdd $&vdd_bench" >> params.txt

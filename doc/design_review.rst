@@ -28,34 +28,34 @@ Plan review
      - kr_comp compares with Ith1 + Ith2 while pwm is low and with Ith1 while pwm is high, and
        kr_sense adds Ioff = Ith1 + Ith2/2.
      - Rows comparator_upper_trip and comparator_lower_trip (``comp_trip``) at every corner and
-       over 10 mismatch samples. ``ripple`` prints fsw_mhz. CI run: @R1@
+       over 10 mismatch samples. ``ripple`` prints fsw_mhz. CI run: rising 358 to 362 uA and falling 93.5 to 94.4 uA; over 10 samples 345 to 370 and 89.5 to 95.9 uA, one falling sample under 90 uA (open); 7.3 to 8.1 MHz.
    * - R2
      - The first output-impedance targets fit 0.41 Ohm in series with 46 nH, which gives about
        34 mV rms of ripple at 1.5 V. Meeting the zout rows does not imply meeting ripple.
      - Misses ripple margin
      - Targets of 0.7 Ohm at 5 MHz and 1.5 Ohm at 10 MHz, with zero and full amplifier current.
-     - ``zout`` prints z10m_ohm, and project rows hold zout at -20, 0 and +20 mA. CI run: @R2@
+     - ``zout`` prints z10m_ohm, and project rows hold zout at -20, 0 and +20 mA. CI run: at 1.5 V and full load 0.07 to 0.15 Ohm at 5 MHz and 0.32 to 0.60 Ohm at 10 MHz; at no load up to 0.69 Ohm at 5 MHz (ss_hot).
    * - R3
      - A ripple peak of 39 to 52 mV leaves the 30 mV wake-up band, and a first entry into the
        band would hide it.
      - Misses wake_up
      - R2's targets. wake_us is the last entry into the band, the record runs at least 1.5 us
        past the first class-D edge and 1 us past the last entry, and vout must end in the band.
-     - ``wake`` and the ripple_peak row. CI run: @R3@
+     - ``wake`` and the ripple_peak row. CI run: the output holds the band 1.85 to 1.92 us before the first class-D edge, but the ripple peak is 30.7 to 47.8 mV against the 30 mV band, so wake_us is not judged (open).
    * - R4
      - A follower gate switch that tracks vdd trips at the 1.5 V operating point at ss and
        3.0 V, and toggles with every ripple cycle.
      - Misses rows at the slow corners
      - SW1 and SW2 trip at fixed output voltages from vref, with about 50 mV of hysteresis.
      - ``zout``, ``pm`` and ``bw`` print the states of both switches and fail when either moves
-       during the record. @R4@
+       during the record. CI run: SW1 off and SW2 on at 1.5 and 2.3 V, SW1 on and SW2 off at 0.5 V, both on at 1.2 V, at every corner.
    * - R5
      - Where both loops act, KCL fixes only MPCS minus MNCS, and a follower error of 60 mV can
        drive about 8 mA from MPCS into MNCS.
      - Quiescent and zout at risk
      - The floating class-AB pair is the minimum selector, and the follower gate spacing comes
        from same-type replicas (C9).
-     - ``quiescent`` prints the idle currents of MPCS and MNCS. @R5@
+     - ``quiescent`` prints the idle currents of MPCS and MNCS. CI run at tt, 1.5 V, no load: 3.4 and 2.3 mA. No row at 1.2 V yet (C9, open).
    * - R6
      - If the clock stops when en falls, kr_seq stays in RUN and the class-D stage keeps switching.
      - Power-down invariant at risk
@@ -63,7 +63,7 @@ Plan review
        need the clock for 1 us after en falls.
      - ``seq_sim`` stops the clock at the en fall. Rows classd_off_without_clock_high and
        classd_off_without_clock_low (``clock_stop``) at every corner; the testbench fails unless
-       the stage was switching when en fell. CI run: @R6@
+       the stage was switching when en fell. CI run: MPH and MNL gate drive at most 0.036 V 100 ns after en falls.
    * - R7
      - With vdd up and vddd at 0, a latch-type level shifter keeps whatever state the vdd ramp
        left, and MPH can drive 135 mA into the load.
@@ -71,19 +71,19 @@ Plan review
      - kr_lshift has a node pulled low only by vddd, which forces every output off without it.
      - ``powerdown`` ramps vdd with vddd absent and prints device_ua. ``kr_lshift_nocore``
        starts a latch on with vddd absent: outputs off in 1.2 to 1.6 ns over the four crossings
-       as well. CI run: @R7@
+       as well. CI run: at most 0.10 uA summed over the six output devices (ff_hot).
    * - R8
      - With the clock running, 9 to 12 flops draw 2 to 4 uA at ff_hot, which d_cosim does not see.
      - powerdown_current at risk
      - kr_seq gates the clock of every flop outside the synchroniser in OFF, and ``powerdown``
        runs the synthesised netlist on the kit's standard-cell transistors.
-     - ``powerdown`` prints idd_ua from both supplies and idd_core_ua. CI run: @R8@
+     - ``powerdown`` prints idd_ua from both supplies and idd_core_ua. CI run: 0.41 to 1.75 uA after a run, of which vddd carries 0.37 to 1.42 uA.
    * - R9
      - Extracted output arrays and repeated efficiency runs could take CI to 35 to 70 minutes.
      - CI time at risk
      - Output devices with wide fingers, faults aimed at short rows, measured nodes saved only,
        shorter pre-roll.
-     - The README records each bench's CPU time from the CI run. @R9@
+     - The README records each bench's CPU time from the CI run. The CI run took 69 minutes and 519 CPU minutes, over the 30-minute aim (open).
    * - R10
      - lx swings past both rails in every dead time.
      - Recorded, now a row
@@ -93,13 +93,13 @@ Plan review
      - Above 1.3 V a bare follower sinks the ripple current, with too little gm.
      - Misses ripple
      - Each follower's drain drives both common-source devices.
-     - Rows zout_5mhz_ripple_current and amp_phase_margin_ripple_current. CI run: @S1@
+     - Rows zout_5mhz_ripple_current and amp_phase_margin_ripple_current. CI run: at least 85.5 deg and at most 0.69 Ohm where measured; at ff_hot, 2.3 V, sinking 20 mA the output oscillates (C11, open).
    * - S2
      - At 1.2 V both followers, both common-source devices and the selector act, and no bench
        ran there.
      - Stability at a permitted output unchecked
      - Project rows for zout and pm at 1.2 V, and the ``step`` testbench.
-     - CI run: @S2@
+     - CI run: zout at 1.2 V at most 0.22 Ohm at 5 MHz, phase margin at least 86.6 deg, ringing after the steps 0.84 to 3.75 mV.
 
 First-cut review
 ----------------
@@ -119,7 +119,7 @@ First-cut review
      - Hides wake-up and hold-lead faults
      - One threshold at vddd/2.
      - Rows bias_to_amp_step (0.9 to 1.1 us) and amp_to_classd_step (1.9 to 2.1 us) on
-       ``wake``. CI run: @C1@
+       ``wake``. CI run: 1.000 and 2.000 us at every corner.
    * - C2
      - Every bench fed the die from ideal supplies, so nothing limited di/dt.
      - Bench conditions
@@ -129,7 +129,7 @@ First-cut review
        (23 pF, 6.6 Ohm). Every whole-circuit bench uses it and starts after a supply ramp and
        pre-roll.
      - ``ripple`` prints the swing of both die grounds; rows die_supply_start and
-       die_power_supply_start hold the die supplies in the first microsecond. CI run: @C2@
+       die_power_supply_start hold the die supplies in the first microsecond. CI run: die pgnd swings 44 to 63 mV at 1.5 V, the analog ground under 0.01 mV; die vdd and pvdd peak at most 0.034 V above their supply.
    * - C3
      - No cell carried an estimated wire load.
      - Bench conditions
@@ -141,7 +141,7 @@ First-cut review
      - Bench conditions
      - Every kr_core bench drives the enables through 2 kOhm with 0.2 ns edges
        (``board_cell_output``), and ``bias_start`` drives kr_bias from a kr_lshift.
-     - Read in the decks. ``bias_start`` CI run: @C4@
+     - Read in the decks. ``bias_start`` CI run: 0.16 to 0.26 us.
    * - C5
      - On an MPH turn-off edge at ff_hot MNL conducted in reverse only late, lx fell to -1.5 to
        -1.8 V, and the run stopped with "timestep too small".
@@ -150,7 +150,7 @@ First-cut review
        added.
      - Rows lx_undershoot and lx_overshoot in ``eff`` and ``ripple``; ``kr_classd_enfall``
        drops en with 124 to 167 mA in the coil: lx stays within -0.75 V and vdd - 0.08 V at
-       eight corners. CI run: @C5@
+       eight corners. CI run: lx between -0.63 V and vdd - 0.01 V in eff and ripple at every corner; the efficiency runs at ss_hot and ff_hot, which stopped in the first cut, now give 68.5 and 63.3%.
    * - C6
      - Each rising lx edge put +205 to +225 mV for 0.3 ns on vout through the winding
        capacitance, so the last band entry was the last edge of the record.
@@ -158,7 +158,7 @@ First-cut review
      - MPH's last driver stage is weak and a 6 pF Miller capacitor sets the lx slew, so both lx
        edges take 1.6 to 3.7 ns. An MPH off detector and gate hold keep break-before-make.
      - Row ripple_peak (at most 24 mV at the 25 Ohm node); ``kr_classd_switch``: spikes
-       under 3.3 mV at eight corners. CI run: @C6@
+       under 3.3 mV at eight corners. CI run: ripple_peak 30.7 to 47.8 mV, now set by the amplifier (C12, open).
    * - C7
      - vbn and vbp floated in the disabled amplifier and a crowbar drew 150 uA at ss_cold; other
        nodes floated in kr_amp, kr_classd and kr_comp.
@@ -168,14 +168,14 @@ First-cut review
        n2 is held at vdd.
      - ``powerdown`` runs the bias and the amplifier, disables them and fails unless two
        windows agree within 10%; row powerdown_current_every_corner. ``kr_sense_powerdown``
-       checks 56 nodes. CI run: @C7@
+       checks 56 nodes. CI run: 0.61, 0.41, 0.50 and 1.75 uA at tt, ss_cold, ss_hot and ff_hot, the two windows within 9.4%.
    * - C8
      - zout and pm at ss read 7 Ohm because the sink drew the full load from t = 0 and parked the
        loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
        to 58 mA.
      - Misjudged rows, and a headroom fault
      - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored yet.
-     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: @C8@
+     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: zout at 5 MHz 0.06 to 0.30 Ohm and margin 83.9 to 90.4 deg at every corner, where the first cut read 7.1 Ohm and no value at ss.
    * - C9
      - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
        1.1 and 1.3 V.
@@ -197,13 +197,13 @@ First-cut review
        class-AB pair.
      - Misses ripple_peak
      - Open. In the second cut the coupling capacitor of C11 moves the far gate, but its lower crossover (7 to 12 MHz) doubled the ripple at tt to 20 mV rms with a 57 mV peak, so it is not taken in.
-     - Row ripple_peak. CI run: @C12@
+     - Row ripple_peak. CI run: 30.7 to 47.8 mV (open).
    * - C13
      - The step bench's ringing is the coil resonating with the off-state lx capacitance, driven
        by the starved overlap (C9).
      - Misattributed
      - The comment now says so; the cure is C9.
-     - Row amp_step_ringing_overlap. CI run: @C13@
+     - Row amp_step_ringing_overlap. CI run: 0.84 to 3.75 mV at the four corners.
    * - C14
      - The sense replicas were MPCS/133, MNCS/160, MNSF/75 and MPSF/67, their drains sat far
        from vout, and the follower replicas were not switched.
@@ -211,7 +211,7 @@ First-cut review
      - Replicas of 1/100 in fingers (the followers through 10:3 and 5:2 finger-ratio mirrors),
        drains held at vout by flipped followers, cascoded mirrors, follower replicas switched
        with their followers.
-     - Rows sense_ratio and sense_ratio_mismatch (``kr_sense_ratio``). CI run: @C14@
+     - Rows sense_ratio and sense_ratio_mismatch (``kr_sense_ratio``). CI run: 1.7 to 3.5% over the corners and 1.6 to 4.1% over 10 mismatch samples at tt.
    * - C15
      - A wrapped phase read as margin, a band exit read as wake-up, a ringing figure passed with
        the amplifier off, and a bandwidth normalised to 1 MHz passed a 2.8 MHz pole.
@@ -227,7 +227,7 @@ First-cut review
      - Stability unshown
      - ``kr_bias_loop`` breaks the loop between tap and fb and fails on a margin outside 0 to
        180 deg.
-     - Row bias_regulator_phase_margin. CI run: @C16@
+     - Row bias_regulator_phase_margin. CI run: 73.4 to 76.7 deg.
    * - C17
      - The review quoted stale figures, the README named its run by date, ``make checks``
        judged nothing, and the INITIAL CONDITION sections set nothing.
@@ -264,13 +264,13 @@ Review of the plan's changes
      - Shared bond wires ring the analog ground by +-35 to +-66 mV.
      - Misses the wake-up band
      - pvdd and pgnd on their own pins, damped decoupling.
-     - ``ripple`` prints die_gnd_swing_mv and die_pgnd_swing_mv. CI run: @A3@
+     - ``ripple`` prints die_gnd_swing_mv and die_pgnd_swing_mv. CI run: pgnd 44 to 63 mV, analog ground under 0.01 mV.
    * - A4
      - Starting from .ic under uic rings the package to 6.9 V.
      - Bench conditions
      - Every switching bench ramps the supplies from zero over 100 ns and starts its record after
        a pre-roll (1.2 us in eff and ripple), with pwm low and the coil at 0 A.
-     - Rows die_supply_start and die_power_supply_start. CI run: @A4@
+     - Rows die_supply_start and die_power_supply_start. CI run: at most 3.634 V on pvdd at ff_hot.
    * - A5
      - An exact 2.0 us lead check fails at half the corners.
      - Bench fails a good circuit
@@ -304,4 +304,11 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
      - Start-up 0.14 to 0.20 us; regulator margin 72.3 to 75.9 deg.
    * - ``kr_sense_ratio``
      - Worst ratio error 1.7 to 3.4%.
-@CROSSED@
+   * - ``kr_comp_trip``
+     - In the first matching design the rising trip was 390 uA at ff_cold, 11% over Ith1 + Ith2.
+       With the matched thresholds the trips are 358 to 364 uA and 93.5 to 94.4 uA at all eight
+       corners.
+
+kr_amp's testbenches were not run at the crossings yet, which stands in ``signoff/pending``.
+
+The CI run named above is that of commit 502ceb1.

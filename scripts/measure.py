@@ -16,6 +16,7 @@ PHASE_ANCHOR_DEG = (-170.0, 10.0)  # loop phase at the lowest tone of a lagging 
 BAND = 0.02                      # wake-up band around the set point
 MIN_RECORD_AFTER_EDGE_S = 1.5e-6
 MIN_RECORD_AFTER_WAKE_S = 1.0e-6
+SWITCH_ON_V = 1.0                # gate drive at which MPH or MNL conducts
 
 
 class MeasureError(Exception):
@@ -274,58 +275,55 @@ def ringing(time, vout, setpoint, t_step, hold):
 
 
 # BENCHES
-def bench_pm(folder):
+def run_files(folder):
+    """Waveform, parameters and the record window of one run."""
     wave = read_waveform(folder / WAVE_FILE)
     params = read_params(folder / PARAM_FILE)
-    start, end = need(params, "tpre", "params"), need(params, "tend", "params")
-    frequencies = sorted(f for name, f in params.items() if name.startswith("tone_"))
+    return wave, params, need(params, "tpre", "params"), need(params, "tend", "params")
+
+
+def small_signal_record(folder, frequencies=None):
+    """vout over the record of a tone bench, at its set point and free of other signals."""
+    wave, params, start, end = run_files(folder)
+    if frequencies is None:
+        frequencies = sorted(f for name, f in params.items() if name.startswith("tone_"))
+    time, vout = window(wave["time"], need(wave, "vout", "waveform"), start, end)
+    level = mean(time, vout)
+    check_setpoint(level, need(params, "vset", "params"))
+    check_residual(time, vout, frequencies)
+    states = switch_states(wave, start, end)
+    return wave, params, time, vout, level, frequencies, states
+
+
+def bench_pm(folder):
+    wave, params, time, vout, level, frequencies, states = small_signal_record(folder)
     if len(frequencies) < 3:
         raise MeasureError("params list fewer than three tones")
-    time, tap = window(wave["time"], need(wave, "tap", "waveform"), start, end)
+    start, end = time[0], time[-1]
+    _, tap = window(wave["time"], need(wave, "tap", "waveform"), start, end)
     _, fb = window(wave["time"], need(wave, "fb", "waveform"), start, end)
-    _, vout = window(wave["time"], need(wave, "vout", "waveform"), start, end)
-    check_setpoint(mean(time, vout), need(params, "vset", "params"))
-    check_residual(time, vout, frequencies)
     gains = [-phasor(time, tap, f) / phasor(time, fb, f) for f in frequencies]
     margin, crossover = phase_margin(frequencies, gains)
-    figures = {"pm_deg": margin, "crossover_mhz": crossover / 1e6,
-               "loop_gain_low": abs(gains[0]), "vout_mean": mean(time, vout)}
-    figures.update(switch_states(wave, start, end))
-    return figures
+    return {"pm_deg": margin, "crossover_mhz": crossover / 1e6, "loop_gain_low": abs(gains[0]),
+            "vout_mean": level, **states}
 
 
 def bench_bw(folder):
-    wave = read_waveform(folder / WAVE_FILE)
-    params = read_params(folder / PARAM_FILE)
-    start, end = need(params, "tpre", "params"), need(params, "tend", "params")
-    vset = need(params, "vset", "params")
-    frequencies = sorted(f for name, f in params.items() if name.startswith("tone_"))
+    _, params, time, vout, level, frequencies, states = small_signal_record(folder)
     tone = need(params, "tone", "params")
-    time, vout = window(wave["time"], need(wave, "vout", "waveform"), start, end)
-    level = mean(time, vout)
-    check_setpoint(level, vset)
-    check_residual(time, vout, frequencies)
-    reference = level / (vset / 3)
+    reference = level / (need(params, "vset", "params") / 3)
     gains = [phasor(time, vout, f) / tone for f in frequencies]
     corner, bounded = bandwidth(frequencies, gains, reference)
-    figures = {"bw_mhz": corner / 1e6, "dc_gain": reference, "bw_is_lower_bound": int(bounded)}
-    figures.update(switch_states(wave, start, end))
-    return figures
+    return {"bw_mhz": corner / 1e6, "dc_gain": reference, "bw_is_lower_bound": int(bounded),
+            **states}
 
 
 def bench_zout(folder):
-    wave = read_waveform(folder / WAVE_FILE)
-    params = read_params(folder / PARAM_FILE)
-    start, end = need(params, "tpre", "params"), need(params, "tend", "params")
-    probe = need(params, "iprobe", "params")
-    time, vout = window(wave["time"], need(wave, "vout", "waveform"), start, end)
     frequencies = (1e6, 5e6, 10e6)
-    check_setpoint(mean(time, vout), need(params, "vset", "params"))
-    check_residual(time, vout, frequencies)
+    _, params, time, vout, level, _, states = small_signal_record(folder, frequencies)
+    probe = need(params, "iprobe", "params")
     z1, z5, z10 = (abs(phasor(time, vout, f)) / probe for f in frequencies)
-    figures = {"z1m_ohm": z1, "z5m_ohm": z5, "z10m_ohm": z10, "vout_mean": mean(time, vout)}
-    figures.update(switch_states(wave, start, end))
-    return figures
+    return {"z1m_ohm": z1, "z5m_ohm": z5, "z10m_ohm": z10, "vout_mean": level, **states}
 
 
 def bench_step(folder):
@@ -346,15 +344,16 @@ def bench_wake(folder):
     params = read_params(folder / PARAM_FILE)
     vset, vdd, vddd = (need(params, name, "params") for name in ("vset", "vdd", "vddd"))
     t_enable = need(params, "ten", "params")
-    time, vout, lx = wave["time"], need(wave, "vout", "waveform"), need(wave, "lx", "waveform")
+    time, vout = wave["time"], need(wave, "vout", "waveform")
     edges = {}
     for name in ("en_bias", "en_amp", "en_classd"):
         edges[name] = first_rise(time, need(wave, name, "waveform"), vddd / 2)
         if edges[name] is None:
             raise MeasureError(f"{name} never rose")
-    rising = first_rise(time, lx, 0.9 * vdd)
-    falling = next(iter(crossings(time, lx, 0.1 * vdd, -1)), None)
-    switching = [t for t in (rising, falling) if t is not None]
+    # A switch is on once its gate drive passes SWITCH_ON_V.
+    turn_on = [first_rise(time, need(wave, name, "waveform"), SWITCH_ON_V)
+               for name in ("mph_drive", "mnl_drive")]
+    switching = [t for t in turn_on if t is not None]
     first_edge = min(switching) if switching else None
     figures = {"amp_lead_us": 1e6 * (edges["en_amp"] - edges["en_bias"]),
                "classd_lead_us": 1e6 * (edges["en_classd"] - edges["en_amp"])}
@@ -379,9 +378,7 @@ def bench_wake(folder):
 
 
 def bench_ripple(folder):
-    wave = read_waveform(folder / WAVE_FILE)
-    params = read_params(folder / PARAM_FILE)
-    start, end = need(params, "tpre", "params"), need(params, "tend", "params")
+    wave, params, start, end = run_files(folder)
     vset, vdd = need(params, "vset", "params"), need(params, "vdd", "params")
     time, vout = window(wave["time"], need(wave, "vout", "waveform"), start, end)
     level = mean(time, vout)
@@ -415,9 +412,7 @@ def die_swing(wave, start, end):
 
 
 def bench_eff(folder):
-    wave = read_waveform(folder / WAVE_FILE)
-    params = read_params(folder / PARAM_FILE)
-    start, end = need(params, "tpre", "params"), need(params, "tend", "params")
+    wave, params, start, end = run_files(folder)
     vdd, vddd = need(params, "vdd", "params"), need(params, "vddd", "params")
     load = need(params, "rload", "params")
     columns = {name: window(wave["time"], need(wave, name, "waveform"), start, end)[1]

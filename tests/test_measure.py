@@ -400,8 +400,10 @@ def test_ripple_bench_known_answer(tmp_path):
 def wake_run(folder, vout, time):
     def enable(at):
         return [1.2 if t >= at else 0.0 for t in time]
-    lx = [3.3 if t >= 3.55e-6 and int((t - 3.55e-6) / 60e-9) % 2 == 0 else 0.0 for t in time]
-    write_run(folder, {"time": time, "v(vout)": vout, "v(lx)": lx, "en_bias": enable(0.55e-6),
+    high = [3.3 if t >= 3.55e-6 and int((t - 3.55e-6) / 60e-9) % 2 == 0 else 0.0 for t in time]
+    low = [3.3 if t >= 3.55e-6 and int((t - 3.55e-6) / 60e-9) % 2 == 1 else 0.0 for t in time]
+    write_run(folder, {"time": time, "v(vout)": vout, "mph_drive": high, "mnl_drive": low,
+                       "en_bias": enable(0.55e-6),
                        "en_amp": enable(1.55e-6), "en_classd": enable(3.55e-6)},
               {"ten": 0.3e-6, "vset": 1.5, "vdd": 3.3, "vddd": 1.2})
 
@@ -434,3 +436,16 @@ def test_wake_bench_needs_switching(tmp_path):
         (tmp_path / measure.WAVE_FILE).read_text().replace("3.300000000e+00", "0.000000000e+00"))
     with pytest.raises(measure.MeasureError):
         measure.bench_wake(tmp_path)
+
+
+def test_wake_bench_takes_the_first_switch_turn_on(tmp_path):
+    time = grid(0, 6.8e-6, 1e-9)
+    wake_run(tmp_path, settling(time, 1.5, 1.2e-6, 0.1e-6), time)
+    wave = measure.read_waveform(tmp_path / measure.WAVE_FILE)
+    early = [3.3 if 2.0e-6 <= t < 2.1e-6 else 0.0 for t in time]
+    for name in ("mph_drive", "mnl_drive"):
+        columns = dict(wave)
+        columns[name] = [max(a, b) for a, b in zip(wave[name], early)]
+        write_run(tmp_path, columns, measure.read_params(tmp_path / measure.PARAM_FILE))
+        figures = measure.bench_wake(tmp_path)
+        assert figures["hold_lead_us"] == pytest.approx(2.0 - 1.2 - 0.1 * math.log(50), abs=0.005)

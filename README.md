@@ -28,7 +28,64 @@ then the class-D stage, and shuts them down in reverse order.
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic (no block is drawn yet), taken from the whole
+`signoff run signoff/kadrail.toml` that `.ci/run` made on a clean clone of commit 502ceb1 with an
+empty HOME (its table is `build/signoff/kadrail/spec/values.csv` after `make test`). The verdict of
+that run listed exactly the failures that `signoff/pending` now holds, with its reasons. The
+commits after it change the pending list, the documents, the wake-up testbench (the first class-D
+edge is now taken from the switch gates, which gives 1.85 us at ss_hot where the run read an lx
+ring as an edge) and the structure, not the figures, of `scripts/measure.py`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| efficiency, 100 kHz sine 0.5 to 2.3 V | at least 55% | 66.8% | 69.8% | 68.5% | 63.3% |
+| tracking error over that period | at most 50 mV rms | 13.6 mV | 15.1 mV | 19.9 mV | 12.1 mV |
+| burst tracking error (sequencer in d_cosim) | at most 50 mV rms | 18.7 mV | | | |
+| ripple at 1.5 V | at most 40 mV rms | 10.3 mV | 11.5 mV | 16.7 mV | 9.9 mV |
+| ripple over 10 mismatch samples | at most 40 mV rms | 9.2 to 11.2 mV | | | |
+| output impedance at 1 MHz, 0.5 / 1.5 / 2.3 V | at most 2 Ohm | 0.034 / 0.021 / 0.020 | 0.033 / 0.020 / 0.020 | 0.039 / 0.018 / 0.026 | 0.035 / 0.021 / 0.023 |
+| output impedance at 5 MHz, 0.5 / 1.5 / 2.3 V | at most 4 Ohm | 0.14 / 0.07 / 0.07 | 0.13 / 0.08 / 0.12 | 0.20 / 0.15 / 0.30 | 0.13 / 0.07 / 0.06 |
+| phase margin, 0.5 / 1.5 / 2.3 V | at least 45 deg | 89.1 / 88.7 / 87.5 | 90.4 / 90.4 / 86.7 | 89.3 / 89.0 / 83.9 | 86.9 / 85.7 / 85.9 |
+| tracking bandwidth at 1.5 V | at least 3 MHz | 18.4 MHz | 15.8 MHz | 13.6 MHz | 21.1 MHz |
+| amplifier alone holds 1.5 V into 25 Ohm | at most 2% | 0.013% | 0.048% | 0.050% | 0.034% |
+| the same over 10 mismatch samples | at most 2% | 1.06% worst | | | |
+| wake-up to within 2% of 1.5 V | at most 5 us | no value | no value | no value | no value |
+| first class-D edge after the amplifier holds | at least 0 us | 1.91 us | 1.87 us | see above | 1.92 us |
+| power-down current, both supplies, after a run | at most 5 uA at ff_hot | 0.61 uA | 0.41 uA | 0.50 uA | 1.75 uA |
+| summed current of the six output devices, en low | at most 1 uA | 0.0005 uA | 0.000001 uA | 0.009 uA | 0.10 uA |
+| bias start-up | at most 1 us | 0.18 us | 0.21 us | 0.26 us | 0.16 us |
+| quiescent current, class-D off, no load | at most 8 mA | 5.63 mA | | | |
+| sequencer bench failures and unknown outputs | 0 | 0 and 0 | | | |
+| sequencer slack at the slow and fast Liberty corners | at least 0 ns | 0.46 and 0.16 ns | | | |
+| sequencer routing and DRC violations (density included) | 0 | 0 | | | |
+
+The efficiency stretch goal of 65% is met at tt. Wake-up gives no value because the ripple peak
+leaves the 30 mV band every cycle (ripple_peak below), and the model rows wait for the model.
+
+Project rows of the reviews (schematic, same run):
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| en_bias to en_amp, en_amp to en_classd | 0.9 to 1.1, 1.9 to 2.1 us | 1.000, 2.000 | 1.000, 2.000 | 1.000, 2.000 | 1.000, 2.000 |
+| die vdd, pvdd peak in the first microsecond | at most 3.96 V | 3.305, 3.331 | 3.004, 3.028 | 3.004, 3.023 | 3.605, 3.634 |
+| lx lowest, eff / ripple | at least -1 V | -0.62 / -0.57 | -0.63 / -0.58 | -0.60 / -0.54 | -0.59 / -0.54 |
+| lx highest above vdd, eff / ripple | at most 1 V | -0.01 / -0.04 | -0.01 / -0.04 | -0.02 / -0.05 | -0.01 / -0.03 |
+| ripple peak at the 25 Ohm node | at most 24 mV | 30.7 mV | 31.4 mV | 47.8 mV | 32.8 mV |
+| power-down current at every corner | at most 5 uA | 0.61 uA | 0.41 uA | 0.50 uA | 1.75 uA |
+| MPH and MNL gate drive 100 ns after en falls, clock stopped | at most 0.1 V | 0.023, 0.011 | 0.032, 0.010 | 0.036, 0.013 | 0.018, 0.011 |
+| sensed ratio error (10 mismatch samples at tt) | at most 10% | 2.3% (4.1%) | 3.1% | 3.5% | 1.7% |
+| bias regulator phase margin | at least 45 deg | 74.7 | 75.7 | 76.7 | 73.4 |
+| comparator trips, rising and falling (10 samples at tt) | 315 to 385, 90 to 110 uA | 359, 93.8 (345 to 370, 89.5 to 95.9) | 358, 94.4 | 362, 94.3 | 362, 93.5 |
+| output impedance at 5 MHz at 1.2 V | at most 4 Ohm | 0.10 | 0.11 | 0.22 | 0.09 |
+| phase margin at 1.2 V | at least 45 deg | 88.7 | 90.4 | 89.5 | 86.6 |
+| output impedance at 5 MHz, -20 / 0 / +20 mA | at most 4 Ohm | 0.69 Ohm worst where measured (ss_hot); four points give no value | | | |
+| phase margin, -20 / 0 / +20 mA | at least 45 deg | 85.5 deg worst where measured; one point gives no value | | | |
+| ringing left after +-20 mA load steps at 1.2 V | at most 5 mV | 1.64 mV | 2.56 mV | 3.75 mV | 0.84 mV |
+
+Design figures printed by the same run: the switching frequency at 1.5 V is 7.3 to 8.1 MHz with a
+43 to 49 mA peak-to-peak coil ripple, the mean amplifier current over the efficiency period is
+-1.5 to +1.4 mA, the die's pgnd swings 44 to 63 mV at 1.5 V and its analog ground under 0.01 mV,
+and vddd carries 0.37 to 1.42 uA of the power-down current.
 
 ## Running it
 
@@ -61,9 +118,10 @@ are driven through 2 kOhm with 0.2 ns edges. Each switching bench ramps the supp
 
 Figures that need more than one ngspice measure are computed by `scripts/measure.py`, run by the
 sign-off command after each run on the waveforms that the run wrote in its own folder. It fails
-the run on a missing or garbled waveform, on a small-signal record whose output is more than 2%
-from its set point or carries more than 2 mV rms outside its tones, and on a wake-up that does not
-stay in the band to the end of a record long enough to judge it.
+the run on a missing or garbled waveform, and on a small-signal record whose output is more than
+2% from its set point or carries more than 2 mV rms outside its tones. It leaves out a wake-up
+figure that does not stay in the band to the end of a record long enough to judge it, and a
+power-down current that still moves between two windows, so that their rows fail.
 
 The schematics carry estimated wire loads, each marked "estimate" beside the capacitor:
 
@@ -73,7 +131,9 @@ The schematics carry estimated wire loads, each marked "estimate" beside the cap
 | kr_sense | isense | 50 fF |
 | kr_bias | ib_amp, ib_ampp, ib_sense, ib_comp, vref | 100, 100, 80, 80, 100 fF |
 | kr_lshift | out, outb | 0.1 pF each |
-@WIRELOADS@
+
+kr_amp carries none yet, which stands in `signoff/pending`, and kr_comp's only long net (pwm) is
+counted in kr_classd.
 
 ## Layout of the repository
 
@@ -90,4 +150,24 @@ The schematics carry estimated wire loads, each marked "estimate" beside the cap
 
 ## Run time
 
-@RUNTIME@
+CPU minutes of each bench in the CI run of commit 502ceb1 (one ngspice thread a run, eight runs at
+a time on 8 cores), taken from each run's start and end. The whole CI run took 69 minutes of wall
+time and 519 CPU minutes. It misses the 30-minute aim and the 60-minute bound, and the burst, eff,
+wake and powerdown runs miss the 10-minute budget a run; `signoff/pending` lists it as
+runtime_budget. The package's bond wires cost about 1.8 times the CPU time of the same deck on
+ideal supplies (`powerdown` over 2.5 us: 344 against 192 s).
+
+| bench | runs | longest run | all runs |
+|---|---|---|---|
+| eff | 4 | 23.0 | 87.3 |
+| pm | 52 | 11.5 | 69.5 |
+| wake | 4 | 17.0 | 63.8 |
+| powerdown | 4 | 16.3 | 63.7 |
+| ripple | 14 | 4.7 | 59.8 |
+| zout | 52 | 11.9 | 59.0 |
+| burst | 1 | 48.9 | 48.9 |
+| clock_stop | 4 | 8.2 | 32.2 |
+| hold | 14 | 1.2 | 14.7 |
+| comp_trip | 14 | 0.8 | 9.2 |
+| bw, step, sense_ratio, quiescent, bias_start, bias_loop | 31 | 1.1 | 11.0 |
+| seq_sim, seq_flow | 1 each | about 1.5 (the flow) | |
