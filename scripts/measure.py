@@ -24,13 +24,17 @@ class MeasureError(Exception):
 
 
 # INPUT FILES
-def read_waveform(path):
-    path = Path(path)
+def read_lines(path):
+    """Non-blank lines of a file that a run wrote."""
     try:
-        lines = path.read_text().splitlines()
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    lines = [line for line in lines if line.strip()]
+    return [line for line in lines if line.strip()]
+
+
+def read_waveform(path):
+    lines = read_lines(path)
     if len(lines) < 3:
         raise MeasureError(f"{path} holds no waveform")
     names = [bare_name(name) for name in lines[0].split()]
@@ -67,15 +71,8 @@ def bare_name(name):
 
 
 def read_params(path):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
     params = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
+    for number, line in enumerate(read_lines(path), start=1):
         fields = line.split()
         if len(fields) != 2:
             raise MeasureError(f"{path} line {number}: expected 'name value'")
