@@ -30,8 +30,9 @@ then the class-D stage, and shuts them down in reverse order.
 
 Every figure below is from the schematic (no block is drawn yet), taken from the whole
 `signoff run signoff/kadrail.toml` that `.ci/run` made on a clean clone of commit 502ceb1 with an
-empty HOME (its table is `build/signoff/kadrail/spec/values.csv` after `make test`). The verdict of
-that run listed exactly the failures that `signoff/pending` now holds, with its reasons. The
+empty HOME (its table is `build/signoff/kadrail/spec/values.csv` after `make test`). That run ended in
+SIGNOFF FAIL, because six failing rows were not yet in `signoff/pending`; the pending list now
+holds exactly those six, each with its reason, and the parts not built yet. The
 commits after it change the pending list, the documents, the wake-up testbench (the first class-D
 edge is now taken from the switch gates, which gives 1.85 us at ss_hot where the run read an lx
 ring as an edge) and the structure, not the figures, of `scripts/measure.py`.
