@@ -39,8 +39,8 @@ xload vout 0 board_load
 .options method=gear reltol=1e-4
 .save i(vsupply) i(vsupply_core) v(vout)
 .save @n.xdut.xloop.xclassd.xmph.nsg13_hv_pmos[ids] @n.xdut.xloop.xclassd.xmnl.nsg13_hv_nmos[ids]
-.save @n.xdut.xloop.xamp.xcore.xmpcs.nsg13_hv_pmos[ids] @n.xdut.xloop.xamp.xcore.xmncs.nsg13_hv_nmos[ids]
-.save @n.xdut.xloop.xamp.xcore.xmnsf.nsg13_hv_nmos[ids] @n.xdut.xloop.xamp.xcore.xmpsf.nsg13_hv_pmos[ids]
+.save @n.xdut.xloop.xamp.xmpcs.nsg13_hv_pmos[ids] @n.xdut.xloop.xamp.xmncs.nsg13_hv_nmos[ids]
+.save @n.xdut.xloop.xamp.xmnsf.nsg13_hv_nmos[ids] @n.xdut.xloop.xamp.xmpsf.nsg13_hv_pmos[ids]
 .tran 1n {tend} uic
 
 .control
@@ -53,8 +53,8 @@ option numdgt=7
 let idd = -i(vsupply) - i(vsupply_core)
 let iddd = -i(vsupply_core)
 let device = abs(@n.xdut.xloop.xclassd.xmph.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xclassd.xmnl.nsg13_hv_nmos[ids])
-let device = device + abs(@n.xdut.xloop.xamp.xcore.xmpcs.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xamp.xcore.xmncs.nsg13_hv_nmos[ids])
-let device = device + abs(@n.xdut.xloop.xamp.xcore.xmnsf.nsg13_hv_nmos[ids]) + abs(@n.xdut.xloop.xamp.xcore.xmpsf.nsg13_hv_pmos[ids])
+let device = device + abs(@n.xdut.xloop.xamp.xmpcs.nsg13_hv_pmos[ids]) + abs(@n.xdut.xloop.xamp.xmncs.nsg13_hv_nmos[ids])
+let device = device + abs(@n.xdut.xloop.xamp.xmnsf.nsg13_hv_nmos[ids]) + abs(@n.xdut.xloop.xamp.xmpsf.nsg13_hv_pmos[ids])
 wrdata wave.txt idd iddd device v(vout)
 
 * WINDOWS

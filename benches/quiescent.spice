@@ -28,7 +28,7 @@ xinductor lx vout board_inductor
 .csparam tend={tend}
 .options method=gear reltol=1e-4
 .save i(vsupply) i(vsupply_core) v(vout)
-.save @n.xdut.xloop.xamp.xcore.xmpcs.nsg13_hv_pmos[ids] @n.xdut.xloop.xamp.xcore.xmncs.nsg13_hv_nmos[ids]
+.save @n.xdut.xloop.xamp.xmpcs.nsg13_hv_pmos[ids] @n.xdut.xloop.xamp.xmncs.nsg13_hv_nmos[ids]
 .tran 1n {tend} uic
 
 .control
@@ -40,8 +40,8 @@ meas tran vout_mean avg v(vout) from=$&tstart to=$&tend
 let iq_ma = 1000*iq
 
 * COMMON-SOURCE IDLE CURRENTS
-let mpcs_current = abs(@n.xdut.xloop.xamp.xcore.xmpcs.nsg13_hv_pmos[ids])
-let mncs_current = abs(@n.xdut.xloop.xamp.xcore.xmncs.nsg13_hv_nmos[ids])
+let mpcs_current = abs(@n.xdut.xloop.xamp.xmpcs.nsg13_hv_pmos[ids])
+let mncs_current = abs(@n.xdut.xloop.xamp.xmncs.nsg13_hv_nmos[ids])
 meas tran mpcs_idle avg mpcs_current from=$&tstart to=$&tend
 meas tran mncs_idle avg mncs_current from=$&tstart to=$&tend
 let mpcs_idle_ma = 1000*mpcs_idle

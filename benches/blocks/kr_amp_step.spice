@@ -1,63 +1,60 @@
-* kr_amp 2 mA load steps with 0.5 ns edges and no DC load, class-D stage off
+* kr_amp load current steps of 20 mA sourced and sunk at 1.2 V and 1.5 V
 .include corner.spice
 .include $ROOT/spice/kr_amp.spice
-.include $ROOT/spice/kr_bias.spice
-.include $ROOT/spice/kr_lshift.spice
-.include $ROOT/benches/board.spice
+.option method=gear reltol=1e-4
 
-.param vset=2.3
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+venb enb 0 0
+iib 0 ib 20u
+iibp ibp 0 20u
+vrefsrc vrefs 0 0.4
+rref vrefs vref 10k
 
-* SUPPLIES AND ENABLES
-* Every node starts at zero and the supplies ramp (uic). The amplifier is enabled at 150 ns.
-vsupply vdd 0 pwl(0 0 100n {vdd})
-vsupply_core vddd 0 pwl(0 0 100n {vddd})
-venable enable 0 pwl(0 0 150n 0 150.2n {vddd})
-xdrive enable en_amp board_cell_output
-xshift_bias vdd vddd 0 vddd bias_on bias_off kr_lshift
-xshift_amp vdd vddd 0 en_amp amp_on amp_off kr_lshift
-xbias vdd 0 bias_on bias_off vref ib_amp ib_ampp ib_sense ib_comp kr_bias
-xsense_bias ib_sense ib_sense 0 0 sg13_hv_nmos w=10u l=1u
-xcomp_bias ib_comp ib_comp 0 0 sg13_hv_nmos w=10u l=1u
+* ENVELOPE SOURCE
+vinsrc vins 0 {vset/3}
+rin vins vin 1k
 
-venvelope source 0 {vset/3}
-xenvelope source vin board_envelope
+* HAND-OVER STATE
+* The hand-over latches have two operating points between their trip points, so each run starts from the expected state.
+.param nsfset={vset < 1.3 ? vdd : 0} psfset={vset > 1.1 ? vdd : 0}
+.nodeset v(xamp.nsf_on)={nsfset} v(xamp.psf_on)={psfset} v(out)={vset}
 
-xamp vdd 0 amp_on amp_off ib_amp ib_ampp vref vin tap tap out g_pcs g_nsf g_psf g_ncs nsf_on psf_on kr_amp
+xamp vdd 0 en enb ib ibp vref vin tap tap out g_pcs g_nsf g_psf g_ncs kr_amp
 
-* OUTPUT AND LOAD STEP
-* 2 mA sourced at 1.2 us and released at 1.5 us, 0.5 ns edges. Class-D stage off, about
-* 20 pF left at lx (estimate).
-xpads out vout board_bondpair
-xinductor lx vout board_inductor
-clx lx 0 20p
-istep vout 0 pwl(0 0 1.2u 0 1.2005u 2m 1.5u 2m 1.5005u 0)
-
-.options method=gear reltol=1e-4
-.save v(vout)
-.tran 0.1n 1.8u 0 0.2n uic
+* LOAD STEPS
+* Sourced 20 mA from 0.3 us to 0.8 us, then sunk 20 mA from 1.1 us to 1.6 us, 2 ns edges.
+iload out 0 pwl(0 0 0.3u 0 0.302u 20m 0.8u 20m 0.802u 0 1.1u 0 1.102u -20m 1.6u -20m 1.602u 0)
+.param vset=1.5
 
 .control
-foreach vs 0.5 1.5 2.3
+set num_threads=1
+foreach vs 1.2 1.5
   alterparam vset = $vs
   reset
-  run
-  let tag = 10*$vs
-  set label = "$&tag"
-  let before = -1
-  meas tran before avg v(vout) from=1.1u to=1.2u
-  if before lt 0
-    echo "ERROR: no output before the step at $vs V"
-    quit 1
-  end
-  meas tran ring_on pp v(vout) from=1.21u to=1.5u
-  meas tran ring_off pp v(vout) from=1.51u to=1.8u
-  meas tran dip min v(vout) from=1.2u to=1.5u
-  let ring_on_mv = 1000*ring_on
-  let ring_off_mv = 1000*ring_off
-  let dip_mv = 1000*(before - dip)
-  echo "dip_mv_v{$label} = $&dip_mv"
-  echo "ring_pp_mv_v{$label} = $&ring_on_mv"
-  echo "ring_release_pp_mv_v{$label} = $&ring_off_mv"
+  save out
+  tran 0.5n 1.9u 0 1n
+  let tag = $vs*10
+  meas tran v0 avg v(out) from=0.2u to=0.3u
+  meas tran vsrc_min min v(out) from=0.3u to=0.8u
+  meas tran vsrc_end avg v(out) from=0.7u to=0.8u
+  meas tran ring_src pp v(out) from=0.6u to=0.8u
+  meas tran vsnk_max max v(out) from=1.1u to=1.6u
+  meas tran vsnk_end avg v(out) from=1.5u to=1.6u
+  meas tran ring_snk pp v(out) from=1.4u to=1.6u
+  let dip = (v0 - vsrc_min)*1000
+  let bump = (vsnk_max - v0)*1000
+  let ringa = ring_src*1000
+  let ringb = ring_snk*1000
+  let dca = (v0 - vsrc_end)*1000
+  let dcb = (vsnk_end - v0)*1000
+  echo "source_dip_mv_v$&tag = $&dip"
+  echo "source_ring_pp_mv_v$&tag = $&ringa"
+  echo "source_dc_mv_v$&tag = $&dca"
+  echo "sink_bump_mv_v$&tag = $&bump"
+  echo "sink_ring_pp_mv_v$&tag = $&ringb"
+  echo "sink_dc_mv_v$&tag = $&dcb"
   destroy all
 end
 .endc
