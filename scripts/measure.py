@@ -147,9 +147,9 @@ def crossings(time, values, level, direction):
     return found
 
 
-def check_setpoint(level, setpoint, what="vout"):
+def check_setpoint(level, setpoint):
     if abs(level - setpoint) > SETPOINT_TOLERANCE * abs(setpoint):
-        raise MeasureError(f"mean {what} {level:.4f} V is more than {100 * SETPOINT_TOLERANCE:g}% "
+        raise MeasureError(f"mean vout {level:.4f} V is more than {100 * SETPOINT_TOLERANCE:g}% "
                            f"from its set point {setpoint:.4f} V")
 
 
@@ -224,6 +224,11 @@ def bandwidth(frequencies, gains, reference):
 
 
 # WAKE-UP
+def first_band_entry(time, vout, setpoint, start):
+    return next((t for t, v in zip(time, vout)
+                 if t >= start and abs(v - setpoint) <= BAND * setpoint), None)
+
+
 def wake_up(time, vout, setpoint, start, first_edge):
     """Last entry into the band after start; vout must stay in the band to the end."""
     if first_edge is None:
@@ -236,7 +241,7 @@ def wake_up(time, vout, setpoint, start, first_edge):
     inside = [low <= v <= high for v in vout]
     if not inside[-1]:
         raise MeasureError(f"vout ends at {vout[-1]:.4f} V, outside the band")
-    first = next((t for t, i in zip(time, inside) if i and t >= start), None)
+    first = first_band_entry(time, vout, setpoint, start)
     if first is None:
         raise MeasureError("vout never reached the band")
     entry = start
@@ -357,8 +362,7 @@ def bench_wake(folder):
     if first_edge is None:
         raise MeasureError("the class-D stage never switched")
     figures["record_after_edge_us"] = 1e6 * (time[-1] - first_edge)
-    first_entry = next((t for t, v in zip(time, vout)
-                        if t >= t_enable and abs(v - vset) <= BAND * vset), None)
+    first_entry = first_band_entry(time, vout, vset, t_enable)
     if first_entry is None:
         raise MeasureError("vout never reached the band")
     figures["hold_lead_us"] = 1e6 * (first_edge - first_entry)
@@ -412,9 +416,9 @@ def bench_eff(folder):
     wave, params, start, end = run_files(folder)
     vdd, vddd = need(params, "vdd", "params"), need(params, "vddd", "params")
     load = need(params, "rload", "params")
-    columns = {name: window(wave["time"], need(wave, name, "waveform"), start, end)[1]
-               for name in ("vout", "source", "idd", "iddd", "coil", "lx")}
-    time = window(wave["time"], wave["vout"], start, end)[0]
+    columns = {}
+    for name in ("vout", "source", "idd", "iddd", "coil", "lx"):
+        time, columns[name] = window(wave["time"], need(wave, name, "waveform"), start, end)
     power_in = [vdd * a + vddd * b for a, b in zip(columns["idd"], columns["iddd"])]
     power_out = [v * v / load for v in columns["vout"]]
     error = [v - 3 * s for v, s in zip(columns["vout"], columns["source"])]
