@@ -13,7 +13,7 @@ export TMPDIR := /tmp
 all: build
 
 # BUILD
-build: build/rtl/kr_seq.vvp build/seq/kr_seq_cells.spice
+build: build/rtl/kr_seq.vvp build/seq/kr_seq_cells.spice build/gds/kr_amp.gds
 
 build/rtl/kr_seq.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -25,6 +25,16 @@ build/seq/kr_seq.json: $(RTL) scripts/synth_seq.tcl
 
 build/seq/kr_seq_cells.spice: build/seq/kr_seq.json scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< $(CELL_SPICE) --top kr_seq --name kr_seq_cells --output $@
+
+# LAYOUT
+.PHONY: layout layout-picture
+layout: build/gds/kr_amp.gds
+
+build/gds/kr_amp.gds: layout/kr_amp.py spice/kr_amp.spice
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/kr_amp.py
+
+layout-picture: build/gds/kr_amp.gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/kr_amp_png.py
 
 # TESTS
 test: build pytest signoff

@@ -1,52 +1,54 @@
-* kr_amp output impedance by injected current, class-D stage absent
-.include corner.spice
+* kr_amp output impedance by injected current, closed loop on its own gain resistors
 .include $ROOT/spice/kr_amp.spice
-.option method=gear reltol=1e-4
+
+.param vset=1.5 iload={vset/25} iprobe=2m tpre=0.9u tend={tpre+1u}
 
 * SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-venb enb 0 0
-iib 0 ib 20u
-iibp ibp 0 20u
-vrefsrc vrefs 0 0.4
-rref vrefs vref 10k
+* Supply, enable and bias currents ramp up from zero over 100 ns (uic) and the amplifier
+* settles before the record.
+vsupply vdd 0 pwl(0 0 100n {vdd})
+venable en 0 pwl(0 0 100n {vdd})
+venable_bar enb 0 0
+ibias 0 ib pwl(0 0 100n 20u)
+ibias_p ibp 0 pwl(0 0 100n 20u)
+vref_source vref_in 0 0.4
+rref vref_in vref 10k
 
 * ENVELOPE SOURCE
-vinsrc vins 0 {vset/3}
-rin vins vin 1k
+venvelope envelope 0 {vset/3}
+rin envelope vin 1k
 
-* HAND-OVER STATE
-* The hand-over latches have two operating points between their trip points, so each run starts from the expected state.
-.param nsfset={vset < 1.3 ? vdd : 0} psfset={vset > 1.1 ? vdd : 0}
-.nodeset v(xamp.nsf_on)={nsfset} v(xamp.psf_on)={psfset} v(out)={vset}
+xamp vdd 0 en enb ib ibp vref vin tap tap vout g_pcs g_nsf g_psf g_ncs nsf_on psf_on kr_amp
 
-xamp vdd 0 en enb ib ibp vref vin tap tap out g_pcs g_nsf g_psf g_ncs kr_amp
+* DC LOAD
+* A bench sink ramped in after the amplifier holds. A load present from the start parks the
+* loop in the wrong follower regime at the slow corners.
+isink vout 0 pwl(0 0 0.3u 0 0.7u {iload})
 
-* LOAD AND TEST CURRENT
-* Figures are tagged by ten times vset, plus 100 at full DC load.
-iload out 0 {load*vset/25}
-itest 0 out dc 0 ac 1
-.param vset=1.5 load=0
+* PROBE CURRENTS
+* Three tones at 1, 5 and 10 MHz share one record of exactly one period of the lowest.
+iprobe1 0 vout sin(0 {iprobe} 1Meg)
+iprobe5 0 vout sin(0 {iprobe} 5Meg)
+iprobe10 0 vout sin(0 {iprobe} 10Meg)
+
+.csparam tpre={tpre}
+.csparam tend={tend}
+.csparam iprobe={iprobe}
+.csparam vset={vset}
+.options method=gear reltol=1e-4
+.save v(vout) v(nsf_on) v(psf_on)
+.tran 0.5n {tend} 0 2n uic
 
 .control
-set num_threads=1
-foreach ld 0 1
-  foreach vs 0.5 1.2 1.5 2.3
-    alterparam vset = $vs
-    alterparam load = $ld
-    reset
-    ac lin 10 1e6 10e6
-    let zmag = mag(v(out))
-    let z1 = zmag[0]
-    let z5 = zmag[4]
-    let z10 = zmag[9]
-    let tag = $vs*10 + 100*$ld
-    echo "z1m_ohm_v$&tag = $&z1"
-    echo "z5m_ohm_v$&tag = $&z5"
-    echo "z10m_ohm_v$&tag = $&z10"
-    destroy all
-  end
-end
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+linearize v(vout) v(nsf_on) v(psf_on)
+wrdata wave.txt v(vout) v(nsf_on) v(psf_on)
+echo "tpre $&tpre" > params.txt
+echo "tend $&tend" >> params.txt
+echo "vset $&vset" >> params.txt
+echo "iprobe $&iprobe" >> params.txt
 .endc
 .end
