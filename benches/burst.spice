@@ -44,9 +44,12 @@ xload vout 0 board_load
 .csparam vddd_bench={vddd}
 .options method=gear reltol=1e-4
 .save v(vout) v(lx) v(source) i(vsupply) i(vsupply_core)
-.tran 0.5n {tend} uic
+.tran 2n {tend} uic
 
 .control
+* The bridges and the co-simulated sequencer make ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the steps. Its default of 7 is restored here.
+set xtrtol=7
 run
 
 * TRACKING DURING THE ENVELOPE

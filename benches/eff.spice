@@ -40,7 +40,9 @@ xload vout 0 board_load
 .csparam tend={tend}
 .csparam vdd_bench={vdd}
 .csparam vddd_bench={vddd}
-.options method=gear reltol=1e-4
+* trtol is twice its default, which takes a fifth fewer steps for the same figures. A looser reltol
+* is no option, because the class-D clamp diode then stops the run with too small a step.
+.options method=gear reltol=1e-4 trtol=14
 .save v(vout) v(die_lx) v(source) i(vsupply) i(vsupply_core) i(l.xinductor.lcoil)
 .tran 0.5n {tend} uic
 

@@ -39,9 +39,12 @@ xload vout 0 board_load
 .options method=gear reltol=1e-4
 .save v(vout) v(die_gnd) v(die_pvdd) v(die_pgnd) v(xdut.en_bias) v(xdut.en_amp) v(xdut.en_classd)
 .save v(xdut.xcore.xloop.xclassd.gate_high) v(xdut.xcore.xloop.xclassd.gate_low)
-.tran 0.5n {tend} uic
+.tran 2n {tend} uic
 
 .control
+* The bridges and the co-simulated sequencer make ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the steps. Its default of 7 is restored here.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
