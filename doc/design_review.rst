@@ -28,7 +28,7 @@ Plan review
      - kr_comp compares with Ith1 + Ith2 while pwm is low and with Ith1 while pwm is high, and
        kr_sense adds Ioff = Ith1 + Ith2/2.
      - Rows comparator_upper_trip and comparator_lower_trip (``comp_trip``) at every corner and
-       over 10 mismatch samples. ``ripple`` prints fsw_mhz. CI run: rising 358 to 362 uA and falling 93.5 to 94.4 uA; over 10 samples 345 to 370 and 89.5 to 95.9 uA, one falling sample under 90 uA (open); 7.3 to 8.1 MHz.
+       over 10 mismatch samples. ``ripple`` prints fsw_mhz. CI run: rising 358 to 362 uA and falling 93.5 to 94.4 uA; over 10 samples 345 to 370 and 89.5 to 95.9 uA, one falling sample under 90 uA (open); 7.3 to 8.1 MHz. A replica bias of the compare node (commit 98ebec2) gave 97.0 to 99.95 uA at eight corners and 93.6 to 99.9 uA over 10 samples, but stopped the whole-circuit ripple run at tt with too small a step in the clamp diode, so it was taken back out.
    * - R2
      - The first output-impedance targets fit 0.41 Ohm in series with 46 nH, which gives about
        34 mV rms of ripple at 1.5 V. Meeting the zout rows does not imply meeting ripple.
@@ -83,7 +83,7 @@ Plan review
      - CI time at risk
      - Output devices with wide fingers, faults aimed at short rows, measured nodes saved only,
        shorter pre-roll.
-     - The README records each bench's CPU time from the CI run. The CI run took 69 minutes and 519 CPU minutes, over the 30-minute aim (open).
+     - The README records each bench's CPU time from the CI run. The CI run took 69 minutes and 519 CPU minutes, over the 30-minute aim (open). burst and wake now restore ngspice's default trtol for the XSPICE parts with a 2 ns step, and eff runs at twice the default trtol: 49, 51 and 28% less CPU time at tt with the same figures. Magic's extraction of kr_amp has one transistor a finger, which makes the whole-circuit ripple run at tt 4.4 times as long (568 against 128 s), so the extracted amplifier is not yet in the whole circuit (open).
    * - R10
      - lx swings past both rails in every dead time.
      - Recorded, now a row
@@ -133,8 +133,10 @@ First-cut review
    * - C3
      - No cell carried an estimated wire load.
      - Bench conditions
-     - Estimates, marked as such, on the nets listed in the README.
-     - Read in the cell files.
+     - Estimates, marked as such, on the nets listed in the README. kr_amp is drawn instead
+       (layout/kr_amp.py), so it carries no estimates.
+     - Read in the cell files. The whole-circuit benches still run kr_amp's schematic, so its
+       wire capacitance is not yet in them (open, ``kr_amp_extracted_whole_circuit``).
    * - C4
      - eff, ripple and quiescent drove the enables through 50 Ohm, and bias_start drove ideal en
        and enb.
@@ -174,30 +176,56 @@ First-cut review
        loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
        to 58 mA.
      - Misjudged rows, and a headroom fault
-     - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored yet.
+     - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored in
+       the product. The third amplifier cut (commit 22c9a67), which feeds the follower references
+       into the follower drains, sourced 87 mA at 1.3 V at ss_hot in ``kr_amp_headroom``.
      - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: zout at 5 MHz 0.06 to 0.30 Ohm and margin 83.9 to 90.4 deg at every corner, where the first cut read 7.1 Ohm and no value at ss.
    * - C9
      - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
        1.1 and 1.3 V.
      - Overlap unstable at risk
-     - Open in the product. A second amplifier cut, not yet taken in, sets each follower gate one Vgs from drive through a same-type replica of the follower.
-     - ``quiescent`` prints the idle currents of MPCS and MNCS. In the second cut they are 0.90 and 1.08 mA at tt at 1.2 V, but 0.25 and 0.40 mA at ss_cold and 2.66 and 2.86 mA at ff_hot, outside a factor of two of the 1 mA design value. Open.
+     - Open in the product. The second and third amplifier cuts (commits 0f46eba and 22c9a67)
+       set each follower gate one Vgs from drive through a same-type replica of the follower.
+     - ``quiescent`` prints the idle currents of MPCS and MNCS. Second cut: 0.90 and 1.08 mA at
+       tt at 1.2 V, but 0.25 and 0.40 mA at ss_cold and 2.66 and 2.86 mA at ff_hot, outside a
+       factor of two of its 1 mA design value. Third cut (``kr_amp_quiescent``, 800 uA class-AB
+       pair): 1.88 and 2.13, 1.04 and 1.24, 3.24 and 3.52 mA at tt, ss_cold and ff_hot against
+       2 mA, but 8.78 mA of whole-circuit quiescent current against the 8 mA row. Open.
    * - C10
      - SW1 opening removed the 1 mA reference and the follower at once, a 0.35 to 0.52 V glitch.
      - Output glitch at every hand-over
-     - Open in the product. The second cut keeps the 1 mA reference on each follower drain, opens only the drain switch, holds a switched-out drain with a keeper amplifier, and ramps the switch gates over about 200 ns.
-     - In the second cut ``kr_amp_handover`` ramps vin through both thresholds and back at 60 mV/us: glitch 15.4, 15.9, 14.3 and 32.8 mV at tt, ss_cold, ss_hot and ff_hot. Open.
+     - Open in the product. The second cut keeps the 1 mA reference on each follower drain,
+       opens only the drain switch, holds a switched-out drain with a keeper amplifier, and ramps
+       the switch gates over about 200 ns. The third cut steers two fifths of each reference to a
+       rail, holds the drain with a keeper diode and drives the switch gates at 2.5 uA.
+     - ``kr_amp_handover`` ramps vin through both thresholds and back. Second cut: 15.4, 15.9,
+       14.3 and 32.8 mV at tt, ss_cold, ss_hot and ff_hot. Third cut: 12.2, 14.7 and 11.7 mV at
+       tt, ss_hot and ff_hot, with up to 24 mA through both common-source devices during the
+       hand-over at ff_hot. Open.
    * - C11
      - The local loops were never measured, and one rang at 330 MHz at ff_hot and 2.3 V.
      - Oscillation
-     - Open. The second cut puts 7.2 pF across the class-AB pair and 2 pF on each follower gate.
-     - ``zout`` and ``pm`` now fail a record that carries more than 2 mV rms outside its tones: the product amplifier leaves 2 to 3 mV at 41 to 42 MHz at 1.5 V with 0 and +20 mA. The second cut's ``kr_amp_local`` reads 29.1 to 32.8 deg in the MNSF loop at 0.5 V sourcing 92 mA, and it still rings near 27 MHz at no load in the whole circuit. Open.
+     - Open. The second cut puts 7.2 pF across the class-AB pair and 2 pF on each follower
+       gate. The third cut puts 4 pF from each common-source gate to out and 9.6 pF between the
+       two gates, in place of the RC to the rails.
+     - ``zout`` and ``pm`` now fail a record that carries more than 2 mV rms outside its tones:
+       the product amplifier leaves 2 to 3 mV at 41 to 42 MHz at 1.5 V with 0 and +20 mA. The
+       second cut's ``kr_amp_local`` read 29.1 to 32.8 deg in the MNSF loop at 0.5 V sourcing
+       92 mA. The third cut's ``kr_amp_local`` breaks each loop at its follower's drain from -40
+       to +92 mA: 1 to 24 deg on the product's loops, with one case that encircles -1, and 46.0,
+       45.7, 48.1 and 43.9 deg with the third cut's compensation at tt, ss_hot, ff_hot and
+       ss_cold. Open.
    * - C12
      - Each high-side turn-on added a +35 mV bump, because MPCS's gate moved only through the
        class-AB pair.
      - Misses ripple_peak
-     - Open. In the second cut the coupling capacitor of C11 moves the far gate, but its lower crossover (7 to 12 MHz) doubled the ripple at tt to 20 mV rms with a 57 mV peak, so it is not taken in.
-     - Row ripple_peak. CI run: 30.7 to 47.8 mV (open).
+     - Open. In the second cut the coupling capacitor of C11 moves the far gate, but its lower
+       crossover (7 to 12 MHz) doubled the ripple at tt to 20 mV rms with a 57 mV peak. The third
+       cut runs the followers at 2 mA and the class-AB pair at 800 uA, which gives 19.4 mV at tt
+       and 35.0 mV at ss_hot (whole-circuit ``ripple``, schematic, ``signoff sim``), where the
+       -35 mV point falls 30 ns after each lx fall, at the sink-to-source crossover. Neither cut
+       is taken in.
+     - Row ripple_peak. CI run: 30.7 to 47.8 mV (open, two recorded attempts).
    * - C13
      - The step bench's ringing is the coil resonating with the off-state lx capacitance, driven
        by the starved overlap (C9).
@@ -293,8 +321,8 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
      - Result at the four crossings
    * - ``kr_classd_switch``
      - The falling dead time was 0.94 ns at ff_cold, below the 1 ns that break-before-make must
-       give, because the MPH off detector fired on the Miller plateau there. Mended (see
-       ``doc/failures.rst``); now 1.91 ns at ff_cold and 1.50 to 4.14 ns for both dead times
+       give, because the MPH off detector fired on the Miller plateau there. Mended (see the log of
+       design failures); now 1.91 ns at ff_cold and 1.50 to 4.14 ns for both dead times
        over the eight corners.
    * - ``kr_classd_enfall``
      - lx between -0.75 V and 3.52 V with 132 to 167 mA in the coil at en fall.
@@ -308,7 +336,9 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
      - In the first matching design the rising trip was 390 uA at ff_cold, 11% over Ith1 + Ith2.
        With the matched thresholds the trips are 358 to 364 uA and 93.5 to 94.4 uA at all eight
        corners.
-
-kr_amp's testbenches were not run at the crossings yet, which stands in ``signoff/pending``.
+   * - ``kr_amp_zout``
+     - kr_amp's schematic alone, closed loop, DC load on a ramped sink: output impedance at
+       5 MHz 0.05 to 0.16 Ohm at 0.5, 1.5 and 2.3 V, output within 1.1% of its set point, and
+       the hand-over switches in their expected states.
 
 The CI run named above is that of commit 502ceb1.

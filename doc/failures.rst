@@ -244,3 +244,65 @@ vbn and vbp floated when the amplifier was disabled, so the class-AB pair could 
 the two gate pull-ups, and a path through it drew 150 uA at ss_cold. The reworked powerdown
 testbench saw the supply current still falling from 97 to 77 uA at tt after the amplifier had run.
 vbn is now held low and vbp high while disabled, which turns the pair off, and n2 is held at vdd.
+
+Local loops with almost no margin
+---------------------------------
+
+A testbench that breaks each local loop at its follower's drain (``kr_amp_local``, third amplifier
+cut, commit 22c9a67) read 1 to 24 deg on the product's loops, with one case that encircles -1. They
+cross over above the output pole. Miller capacitors of 4 pF from each common-source gate to out,
+and 9.6 pF between the two gates so that the far gate moves with the near one, give 43.9 to
+48.1 deg. A stronger class-AB pair alone did not help, and 5.8 pF of Miller capacitance on g_pcs
+cost the sinking loop margin. That cut is not in the product (see the quiescent entry below).
+
+Same-type replicas stacked through the OTA output
+-------------------------------------------------
+
+The third cut first built each follower gate from a same-type replica stacked on drive. The
+replicas' current mismatch then flowed into the OTA output and left out at 1.30, 1.56 and 2.12 V
+for 1.2, 1.5 and 2.3 V. Gate-driven level shifters replaced the stack, and an 800 uA class-AB pair
+keeps the idle spread of the density-matched shifter within a factor of two.
+
+Hand-over glitch from a keeper with fast switches
+-------------------------------------------------
+
+With fast drain switches, a keeper left the switched-out drain 0.5 to 1 V from g_pcs, because
+g_pcs moves with the load, and the hand-over glitch stayed at 72 to 91 mV. Driving the switch
+gates at 2.5 uA spreads each hand-over over about 200 ns, and the glitch fell to 12 to 15 mV.
+
+Quiescent current over its row
+------------------------------
+
+The third amplifier cut met the ripple peak at tt (19.4 mV) by running the followers at 2 mA and
+the class-AB pair at 800 uA, and it keeps 3/5 of a switched-out follower's reference flowing. The
+whole-circuit quiescent current rose from 5.63 to 8.78 mA at tt against the 8 mA row, so the cut
+was taken back out; the next cut must buy the ripple with less idle current.
+
+Comparator replica bias and the clamp diode
+-------------------------------------------
+
+Holding kr_comp's compare node at the first inverter's switching voltage through 50 kOhm from a
+replica (commit 98ebec2) removed the lag that put the falling trip 6% low: 97.0 to 99.95 uA at
+eight corners. With it, the whole-circuit ripple run at tt stopped with too small a step in the
+class-D clamp diode at 2.10 us, as pwm_inverse began to rise for an MPH turn-off while lx still sat
+at 3.24 V with the clamp reverse-biased. The old comparator passes the same run. The change was
+taken back out until the clamp's step control is understood.
+
+Layout: n-well enclosure, ring corners and the grid
+----------------------------------------------------
+
+The first kr_amp layout gave each PMOS group's n-well 0.4 um around its tie, where the kit asks for
+0.62 um in thick oxide (NW.e1); the margin is now 1.0 um with 4.4 um between groups. ntap1 and
+ptap1 stop their Metal1 0.15 um short of their ends, so abutted ring pieces left notches under the
+Metal1 spacing; each ring side now has its own continuous Metal1. Via centres taken from PCell
+terminals and resistor segment lengths fell off the 5 nm grid until every coordinate was snapped.
+KLayout in batch mode exits with status 0 on a Python `sys.exit("message")`, so the layout script
+prints its errors and exits with 1.
+
+Extracted amplifier too slow for the whole circuit
+--------------------------------------------------
+
+Magic extracts every 10 um finger of kr_amp as a transistor of its own, 681 against the
+schematic's 108. The whole-circuit ripple run at tt took 568 s with the extracted amplifier
+against 128 s with the schematic, so the layout key stays out of the whole-circuit configuration
+until the run time is brought down.

@@ -35,7 +35,9 @@ SIGNOFF FAIL, because six failing rows were not yet in `signoff/pending`; the pe
 holds exactly those six, each with its reason, and the parts not built yet. The
 commits after it change the pending list, the documents, the wake-up testbench (the first class-D
 edge is now taken from the switch gates, which gives 1.85 us at ss_hot where the run read an lx
-ring as an edge) and the structure, not the figures, of `scripts/measure.py`.
+ring as an edge), the structure, not the figures, of `scripts/measure.py`, and the time steps of
+the burst, wake and eff testbenches (see Run time), and they add the drawn amplifier, which is
+judged on its own (see Layout of kr_amp).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -96,6 +98,7 @@ On a fresh machine with the kit in `$PDK_ROOT`:
 |---|---|
 | `make burst` | the main job: builds the sequencer and runs the whole burst (enable, wake-up, envelope, shutdown) at the typical corner, printing the tracking error and the efficiency |
 | `make test` | what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws kr_amp into `build/gds/kr_amp.gds` with KLayout and the kit's PCells |
 | `scripts/ngrun DECK CORNER` | one block testbench from `benches/blocks/` at one corner, in a run folder of its own; it fails on a simulator error or when the deck prints no figure |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
@@ -103,7 +106,8 @@ judges every bench against the locked limits in `signoff/kadrail.limits.toml` an
 rows in `signoff/kadrail.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. The
 project also needs ngspice with the XSPICE d_cosim model, Icarus Verilog, Yosys with read_slang,
-OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and Python 3 with pytest. `.ci/run` checks that
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and Netgen (for the drawn amplifier's
+checks) and Python 3 with pytest. `.ci/run` checks that
 the machine tools are there and installs pytest.
 
 ## Bench conditions
@@ -133,8 +137,45 @@ The schematics carry estimated wire loads, each marked "estimate" beside the cap
 | kr_bias | ib_amp, ib_ampp, ib_sense, ib_comp, vref | 100, 100, 80, 80, 100 fF |
 | kr_lshift | out, outb | 0.1 pF each |
 
-kr_amp carries none yet, which stands in `signoff/pending`, and kr_comp's only long net (pwm) is
-counted in kr_classd.
+kr_amp is drawn and carries none. The whole-circuit benches still simulate its schematic, so its
+wire capacitance is missing there until the extracted amplifier goes in (`signoff/pending`).
+kr_comp's only long net (pwm) is counted in kr_classd.
+
+## Layout of kr_amp
+
+`layout/kr_amp.py` draws kr_amp with klayout.db and the kit's PCells. It reads each device's size
+and nets from `spice/kr_amp.spice` and places it from a table keyed by instance name, and it stops
+on a device that has no place. The devices sit in rows: MPCS, MNCS, MNSF and MPSF are arrays of
+one 10-finger unit (20, 8, 3 and 4 units) inside guard rings, the input pair is split ABBA BAAB
+for a common centroid, and the gain resistors are interdigitated with the two dummies. Each PMOS
+group with its own bulk (vdd, tail, g_nsf, out, c1t, c2t) has an n-well of its own, and every NMOS
+bulk is the one substrate ground. Sources and drains are strapped in Metal1, each terminal drops
+on Metal2 to its net's own Metal3 track under the row, and Metal4 trunks join the rows. Every
+port is labelled on Metal4. The cell is 208.3 by 514.5 um.
+
+![kr_amp layout](doc/kr_amp_layout.png)
+
+The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`). `signoff/kr_amp.toml` judges the
+drawn amplifier alone: zero DRC errors in the kit's KLayout deck, an LVS match of 108 devices and
+17 ports, and the output impedance of the extracted netlist at 5 MHz by injected current
+(`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain resistors, DC load on a ramped
+bench sink). From `signoff sim signoff/kr_amp.toml amp_zout` on the layout of commit 86a2651
+(extracted, capacitance only):
+
+| vset | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.5 V | 0.115 Ohm | 0.105 Ohm | 0.161 Ohm | 0.125 Ohm |
+| 1.5 V | 0.090 Ohm | 0.090 Ohm | 0.153 Ohm | 0.097 Ohm |
+| 2.3 V | 0.090 Ohm | 0.122 Ohm | 0.259 Ohm | 0.088 Ohm |
+
+The limit is 4 Ohm. Magic extracts each finger as a transistor of its own (681 against 108), and
+the whole-circuit ripple run at tt takes 568 s on the extracted amplifier against 128 s on the
+schematic, so the whole-circuit configuration does not yet give kr_amp its layout key.
+
+Two planted faults check the checks, each a patch in `tests/faults/` that the sign-off command
+applies to a copy: `amp_well_margin` draws each PMOS group's n-well 0.4 um around its tie, which
+the DRC check must refuse, and `sense_replica_half` draws MPCS's replica in kr_sense with one
+finger instead of two, which the sense_ratio row must refuse (sensed ratio 198 at tt).
 
 ## Layout of the repository
 
@@ -143,11 +184,12 @@ counted in kr_classd.
 | `spice/` | one hand-written subcircuit a block (kr_bias, kr_amp, kr_sense, kr_comp, kr_classd, kr_lshift), the analog top kr_core with the on-die decoupling, and the top kadrail with the sequencer in d_cosim |
 | `rtl/` | the wake-up sequencer kr_seq and its clock gate |
 | `benches/` | one ngspice deck a sign-off bench, the board and package model, and block testbenches in `benches/blocks/` (three of which carry rows) |
+| `layout/` | the kr_amp layout script and the generator of its picture |
 | `flow/kr_seq/` | the sequencer's settings for the kit's OpenROAD flow |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
 | `scripts/` | the measurement code, the flow script, the netlist writer for the power-down bench, and the block testbench runner |
-| `tests/` | pytest tests of the measurement code and the flow scripts, the RTL testbench, and the inputs they use in `tests/cases/` |
-| `doc/` | the design review table and the log of design failures |
+| `tests/` | pytest tests of the measurement code and the flow scripts, the RTL testbench, the inputs they use in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the log of design failures and the layout picture |
 
 ## Run time
 
@@ -155,7 +197,10 @@ CPU minutes of each bench in the CI run of commit 502ceb1 (one ngspice thread a 
 a time on 8 cores), taken from each run's start and end. The whole CI run took 69 minutes of wall
 time and 519 CPU minutes. It misses the 30-minute aim and the 60-minute bound, and the burst, eff,
 wake and powerdown runs miss the 10-minute budget a run; `signoff/pending` lists it as
-runtime_budget. The package's bond wires cost about 1.8 times the CPU time of the same deck on
+runtime_budget. Since that run, burst and wake restore ngspice's default trtol, which the XSPICE
+parts had cut to 1, and run with a 2 ns step, and eff runs at twice the default trtol. At tt this
+took burst from 1840 to 936 s, wake from 714 to 349 s and eff from 881 to 636 s of CPU time, with
+the same figures (tracking, efficiency, sequencer steps and hold lead within 0.3%). The package's bond wires cost about 1.8 times the CPU time of the same deck on
 ideal supplies (`powerdown` over 2.5 us: 344 against 192 s).
 
 | bench | runs | longest run | all runs |
