@@ -28,16 +28,14 @@ then the class-D stage, and shuts them down in reverse order.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), taken from the whole
-`signoff run signoff/kadrail.toml` that `.ci/run` made on a clean clone of commit 502ceb1 with an
-empty HOME (its table is `build/signoff/kadrail/spec/values.csv` after `make test`). That run ended in
-SIGNOFF FAIL, because six failing rows were not yet in `signoff/pending`; the pending list now
-holds exactly those six, each with its reason, and the parts not built yet. The
-commits after it change the pending list, the documents, the wake-up testbench (the first class-D
-edge is now taken from the switch gates, which gives 1.85 us at ss_hot where the run read an lx
-ring as an edge), the structure, not the figures, of `scripts/measure.py`, and the time steps of
-the burst, wake and eff testbenches (see Run time), and they add the drawn amplifier, which is
-judged on its own (see Layout of kr_amp).
+Every figure below is from the schematic, taken from the whole `signoff run
+signoff/kadrail.toml` that `.ci/run` made on a clean clone of commit c82b08d with an empty HOME
+(its table is `build/signoff/kadrail/spec/values.csv` after `make test`). kr_amp is drawn and is
+judged extracted in a configuration of its own (see Layout of kr_amp), but the whole-circuit rows
+still run on its schematic. The run ended in SIGNOFF OPEN for kadrail, because every failing row
+stands in `signoff/pending` with its reason, and in SIGNOFF PASS for kr_amp. Its figures agree
+with those of the earlier run of commit 502ceb1, which the review quotes, to the printed digits
+(efficiency at tt 66.78 against 66.8%).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -155,12 +153,12 @@ port is labelled on Metal4. The cell is 208.3 by 514.5 um.
 
 ![kr_amp layout](doc/kr_amp_layout.png)
 
-The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`). `signoff/kr_amp.toml` judges the
-drawn amplifier alone: zero DRC errors in the kit's KLayout deck, an LVS match of 108 devices and
-17 ports, and the output impedance of the extracted netlist at 5 MHz by injected current
+The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`).
+`signoff/kr_amp.toml` judges the drawn amplifier alone: zero DRC errors in the kit's KLayout
+deck, an LVS match of 108 devices and 17 ports, and the output impedance of the extracted netlist at 5 MHz by injected current
 (`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain resistors, DC load on a ramped
-bench sink). From `signoff sim signoff/kr_amp.toml amp_zout` on the layout of commit 86a2651
-(extracted, capacitance only):
+bench sink). From the CI run of commit c82b08d, which ended in SIGNOFF PASS for kr_amp (extracted,
+capacitance only):
 
 | vset | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -169,13 +167,14 @@ bench sink). From `signoff sim signoff/kr_amp.toml amp_zout` on the layout of co
 | 2.3 V | 0.090 Ohm | 0.122 Ohm | 0.259 Ohm | 0.088 Ohm |
 
 The limit is 4 Ohm. Magic extracts each finger as a transistor of its own (681 against 108), and
-the whole-circuit ripple run at tt takes 568 s on the extracted amplifier against 128 s on the
-schematic, so the whole-circuit configuration does not yet give kr_amp its layout key.
+the whole-circuit ripple run at tt (`signoff sim`, one thread) takes 568 s on the extracted
+amplifier against 128 s on the schematic, so the whole-circuit configuration does not yet give kr_amp its layout key.
 
 Two planted faults check the checks, each a patch in `tests/faults/` that the sign-off command
 applies to a copy: `amp_well_margin` draws each PMOS group's n-well 0.4 um around its tie, which
 the DRC check must refuse, and `sense_replica_half` draws MPCS's replica in kr_sense with one
-finger instead of two, which the sense_ratio row must refuse (sensed ratio 198 at tt).
+finger instead of two, which the sense_ratio row must refuse (sensed ratio 198 at tt). The CI run of commit c82b08d
+caught both.
 
 ## Layout of the repository
 
@@ -193,27 +192,31 @@ finger instead of two, which the sense_ratio row must refuse (sensed ratio 198 a
 
 ## Run time
 
-CPU minutes of each bench in the CI run of commit 502ceb1 (one ngspice thread a run, eight runs at
-a time on 8 cores), taken from each run's start and end. The whole CI run took 69 minutes of wall
-time and 519 CPU minutes. It misses the 30-minute aim and the 60-minute bound, and the burst, eff,
-wake and powerdown runs miss the 10-minute budget a run; `signoff/pending` lists it as
-runtime_budget. Since that run, burst and wake restore ngspice's default trtol, which the XSPICE
-parts had cut to 1, and run with a 2 ns step, and eff runs at twice the default trtol. At tt this
-took burst from 1840 to 936 s, wake from 714 to 349 s and eff from 881 to 636 s of CPU time, with
-the same figures (tracking, efficiency, sequencer steps and hold lead within 0.3%). The package's bond wires cost about 1.8 times the CPU time of the same deck on
+CPU minutes of each bench in the CI run of commit c82b08d (one ngspice thread a run, eight runs at
+a time on 8 cores), taken from each run's start and end. The whole CI run took 36.6 minutes of
+wall time and 268 CPU minutes for kadrail, and about 2 minutes of wall time for kr_amp's own
+checks. It meets
+the 60-minute bound but misses the 30-minute aim, and the burst, eff and powerdown runs miss the
+10-minute budget a run; `signoff/pending` lists it as runtime_budget. The run of commit 502ceb1
+took 69 minutes and 519 CPU minutes. Since then burst and wake restore ngspice's default trtol,
+which the XSPICE parts had cut to 1, and run with a 2 ns step, and eff runs at twice the default
+trtol. Alone at tt this took burst from 1840 to 936 s, wake from 714 to 349 s and eff from 881 to
+636 s of CPU time, with the same figures (tracking, efficiency, sequencer steps and hold lead
+within 0.3%). The package's bond wires cost about 1.8 times the CPU time of the same deck on
 ideal supplies (`powerdown` over 2.5 us: 344 against 192 s).
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| eff | 4 | 23.0 | 87.3 |
-| pm | 52 | 11.5 | 69.5 |
-| wake | 4 | 17.0 | 63.8 |
-| powerdown | 4 | 16.3 | 63.7 |
-| ripple | 14 | 4.7 | 59.8 |
-| zout | 52 | 11.9 | 59.0 |
-| burst | 1 | 48.9 | 48.9 |
-| clock_stop | 4 | 8.2 | 32.2 |
-| hold | 14 | 1.2 | 14.7 |
-| comp_trip | 14 | 0.8 | 9.2 |
-| bw, step, sense_ratio, quiescent, bias_start, bias_loop | 31 | 1.1 | 11.0 |
+| eff | 4 | 11.6 | 42.4 |
+| powerdown | 4 | 10.2 | 39.6 |
+| pm | 52 | 6.3 | 38.3 |
+| ripple | 14 | 3.1 | 37.4 |
+| zout | 52 | 6.7 | 33.2 |
+| wake | 4 | 5.6 | 21.0 |
+| clock_stop | 4 | 4.8 | 18.4 |
+| burst | 1 | 16.8 | 16.8 |
+| hold | 14 | 0.7 | 8.3 |
+| comp_trip | 14 | 0.5 | 6.0 |
+| step, bw, sense_ratio, quiescent, bias_start, bias_loop | 31 | 0.7 | 6.4 |
+| kr_amp's amp_zout (extracted) | 12 | 0.6 | 5.7 |
 | seq_sim, seq_flow | 1 each | about 1.5 (the flow) | |
