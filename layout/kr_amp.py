@@ -13,9 +13,7 @@ CELL = "kr_amp"
 # PLACEMENT
 # Rows run from the top down and hold groups. A group shares one tie strip or guard ring and,
 # for PMOS, one n-well, so its devices must have the same bulk. "name*k" places k units of a
-# split device. A row draws only the devices of its own kind, and names that the schematic
-# lacks are skipped, so one table serves neighbouring revisions. Every device of the schematic
-# must still find a row.
+# split device. Every device of the schematic must find a row of its own kind.
 ROWS = [
     ("pmos", "strip", [
         ["xmpb", "xmpb_off", "xmphi_src", "xmphi", "xmpvcn_src", "xmpvcp", "xmptail", "xmpt1",
@@ -36,7 +34,7 @@ ROWS = [
     ("nmos", "ring", [["xmnsf*3"], ["xmncs*4"]]),
     ("nmos", "ring", [["xmncs*4"]]),
     ("nmos", "strip", [
-        ["xmnsh", "xmnsh_snk", "xmnsf_off_off", "xmpsf_on_off", "xmnsf_swn", "xmpsf_sw",
+        ["xmnsh", "xmnsh_snk", "xmnsf_off_off", "xmnsf_swn", "xmpsf_sw",
          "xmpsf_hold", "xmnref", "xmnref_sw", "xmncs_off", "xmnd1s", "xmnd2s", "xmnc1a",
          "xmnc1b", "xmnc2a", "xmnc2b", "xmni1", "xmni1_off", "xmnn1a", "xmnn1b", "xmni2",
          "xmni4", "xmni4_off", "xmni5", "xmnn2a", "xmnn2b", "xmni6"]]),
@@ -274,16 +272,15 @@ def draw_tie(draw, kind, x1, y1, x2, y2):
 
 
 # ROWS
-def members(kind, group, units, placed, skipped):
+def members(kind, group, units, placed):
     """The units that a group draws, taken in table order."""
     chosen = []
     for entry in group:
         name, _, count = entry.partition("*")
         if name not in units:
-            skipped.add(name)
-            continue
+            fail(f"{name} is in the placement table but not in the schematic")
         if units[name][0]["kind"] != kind:
-            continue
+            fail(f"{name} is no {kind} device")
         first = placed.get(name, 0)
         last = first + int(count or 1)
         if last > len(units[name]):
@@ -345,10 +342,10 @@ def trunk_width(net):
 def main():
     units = split(read_schematic(SCHEMATIC))
     draw = Drawing()
-    placed, skipped, rows = {}, set(), []
+    placed, rows = {}, []
     cursor = 0.0
     for kind, style, groups in ROWS:
-        chosen = [members(kind, group, units, placed, skipped) for group in groups]
+        chosen = [members(kind, group, units, placed) for group in groups]
         chosen = [group for group in chosen if group]
         if not chosen:
             continue
@@ -375,8 +372,6 @@ def main():
     missing = sorted(n for n in units if placed.get(n, 0) < len(units[n]))
     if missing:
         fail("no place in the table for " + ", ".join(missing))
-    if skipped:
-        print("kr_amp.py: not in the schematic, so not drawn: " + ", ".join(sorted(skipped)))
 
     # trunks for the ports and for every net of more than one row
     rows_of = {}
