@@ -13,7 +13,8 @@ export TMPDIR := /tmp
 all: build
 
 # BUILD
-build: build/rtl/kr_seq.vvp build/seq/kr_seq_cells.spice build/gds/kr_amp.gds
+build: build/rtl/kr_seq.vvp build/seq/kr_seq_cells.spice build/gds/kr_amp.gds \
+	build/extracted_own/kr_amp.spice
 
 build/rtl/kr_seq.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -35,6 +36,13 @@ build/gds/kr_amp.gds: layout/kr_amp.py spice/kr_amp.spice
 
 layout-picture: build/gds/kr_amp.gds
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/kr_amp_png.py
+
+# EXTRACTION
+.PHONY: extract
+extract: build/extracted_own/kr_amp.spice
+
+build/extracted_own/kr_amp.spice: build/gds/kr_amp.gds spice/kr_amp.spice scripts/extract_kr_amp.py
+	$(PYTHON) scripts/extract_kr_amp.py --gds $< --schematic spice/kr_amp.spice --output $@
 
 # TESTS
 test: build pytest signoff

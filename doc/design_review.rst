@@ -176,45 +176,46 @@ First-cut review
        loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
        to 58 mA.
      - Misjudged rows, and a headroom fault
-     - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored in
-       the product. The third amplifier cut (commit 22c9a67), which feeds the follower references
-       into the follower drains, sourced 87 mA at 1.3 V at ss_hot in ``kr_amp_headroom``.
-     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: zout at 5 MHz 0.06 to 0.30 Ohm and margin 83.9 to 90.4 deg at every corner, where the first cut read 7.1 Ohm and no value at ss.
+     - The sink ramps in after the amplifier holds. The fourth amplifier cut feeds the follower
+       references into the follower drains and steers the unused slice into out.
+     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. ``kr_amp_headroom``
+       (fourth cut, block testbench): 86.7 to 120 mA at 1.3 V and at least 145 mA at 2.3 V at the
+       four corners, sinking 40 to 58 mA at 1.2 V, but at 0.3 V the output sits 17 to 31 mV above
+       its level before any load, because the folded-cascode output stage leaves saturation below
+       about 0.43 V at ss_hot. Open (``amp_headroom_1v3``).
    * - C9
      - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
        1.1 and 1.3 V.
      - Overlap unstable at risk
-     - Open in the product. The second and third amplifier cuts (commits 0f46eba and 22c9a67)
-       set each follower gate one Vgs from drive through a same-type replica of the follower.
-     - ``quiescent`` prints the idle currents of MPCS and MNCS. Second cut: 0.90 and 1.08 mA at
-       tt at 1.2 V, but 0.25 and 0.40 mA at ss_cold and 2.66 and 2.86 mA at ff_hot, outside a
-       factor of two of its 1 mA design value. Third cut (``kr_amp_quiescent``, 800 uA class-AB
-       pair): 1.88 and 2.13, 1.04 and 1.24, 3.24 and 3.52 mA at tt, ss_cold and ff_hot against
-       2 mA, but 8.78 mA of whole-circuit quiescent current against the 8 mA row. Open.
+     - Each follower gate sits one Vgs from drive through a same-type replica of the follower
+       (second, third and fourth cuts; the fourth is in the product).
+     - Rows overlap_idle_pcs and overlap_idle_ncs (``amp_idle``, 1 to 4 mA at 1.2 V, no load) at
+       every corner and over 10 mismatch samples. ``kr_amp_quiescent`` on the fourth cut: 1.18
+       and 1.42 mA at tt, 0.37 and 0.59 at ss_cold, 0.95 and 1.15 at ss_hot, 2.89 and 3.17 at
+       ff_hot, 0.82 to 1.53 mA over 10 samples. The replica sources follow vdd and one runs in
+       triode at ss_cold, so the spacing is right only at tt. Open.
    * - C10
      - SW1 opening removed the 1 mA reference and the follower at once, a 0.35 to 0.52 V glitch.
      - Output glitch at every hand-over
-     - Open in the product. The second cut keeps the 1 mA reference on each follower drain,
-       opens only the drain switch, holds a switched-out drain with a keeper amplifier, and ramps
-       the switch gates over about 200 ns. The third cut steers two fifths of each reference to a
-       rail, holds the drain with a keeper diode and drives the switch gates at 2.5 uA.
-     - ``kr_amp_handover`` ramps vin through both thresholds and back. Second cut: 15.4, 15.9,
-       14.3 and 32.8 mV at tt, ss_cold, ss_hot and ff_hot. Third cut: 12.2, 14.7 and 11.7 mV at
-       tt, ss_hot and ff_hot, with up to 24 mA through both common-source devices during the
-       hand-over at ff_hot. Open.
+     - The reference is steered, not opened: the fourth cut sends the unused slice into out, holds
+       a switched-out drain with a keeper diode and drives the switch gates at 2.5 uA.
+     - Rows handover_glitch (at most 30 mV) and the threshold rows on ``amp_handover``, which
+       ramps vin through both thresholds and back, at every corner and over 10 mismatch samples.
+       ``kr_amp_handover`` on the fourth cut: 10.1, 11.3, 15.1 and 8.5 mV at tt, ss_cold, ss_hot
+       and ff_hot, 9.3 to 11.3 mV over 10 samples.
    * - C11
      - The local loops were never measured, and one rang at 330 MHz at ff_hot and 2.3 V.
      - Oscillation
-     - Open. The second cut puts 7.2 pF across the class-AB pair and 2 pF on each follower
-       gate. The third cut puts 4 pF from each common-source gate to out and 9.6 pF between the
-       two gates, in place of the RC to the rails.
-     - ``zout`` and ``pm`` now fail a record that carries more than 2 mV rms outside its tones:
-       the product amplifier leaves 2 to 3 mV at 41 to 42 MHz at 1.5 V with 0 and +20 mA. The
-       second cut's ``kr_amp_local`` read 29.1 to 32.8 deg in the MNSF loop at 0.5 V sourcing
-       92 mA. The third cut's ``kr_amp_local`` breaks each loop at its follower's drain from -40
-       to +92 mA: 1 to 24 deg on the product's loops, with one case that encircles -1, and 46.0,
-       45.7, 48.1 and 43.9 deg with the third cut's compensation at tt, ss_hot, ff_hot and
-       ss_cold. Open.
+     - 4 pF from each common-source gate to out and 9.6 pF between the two gates, in place of the
+       RC to the rails (third and fourth cuts).
+     - Row local_loop_stability (``amp_local``: ``scripts/amp_local.py`` takes the drains of MNSF
+       and MPSF out of the netlist under test and breaks each loop there by double injection,
+       -40 to +92 mA at 0.5, 1.2, 1.5 and 2.3 V). Fourth cut, schematic: 43.2, 42.1 and 42.0 deg
+       at tt, ss_hot and ff_hot, and 40.5 deg over the 24 cases that converge at ss_cold, where
+       the operating point at 1.5 V sourcing 92 mA fails. With Miller caps of 10 x 10 um the same
+       bench reads -43 deg. Earlier attempts: 29.1 to 32.8 deg (second cut), 43.9 to 48.1 deg
+       (third cut). Wider drain switches and a 19.2 pF coupling capacitor reach 47.3 deg at
+       ss_cold but raise the ripple peak at tt to 24.6 mV, so they are not taken in. Open.
    * - C12
      - Each high-side turn-on added a +35 mV bump, because MPCS's gate moved only through the
        class-AB pair.

@@ -278,15 +278,20 @@ the class-AB pair at 800 uA, and it keeps 3/5 of a switched-out follower's refer
 whole-circuit quiescent current rose from 5.63 to 8.78 mA at tt against the 8 mA row, so the cut
 was taken back out; the next cut must buy the ripple with less idle current.
 
-Comparator replica bias and the clamp diode
--------------------------------------------
+Comparator flip blamed on the clamp diode
+-----------------------------------------
 
 Holding kr_comp's compare node at the first inverter's switching voltage through 50 kOhm from a
-replica (commit 98ebec2) removed the lag that put the falling trip 6% low: 97.0 to 99.95 uA at
-eight corners. With it, the whole-circuit ripple run at tt stopped with too small a step in the
-class-D clamp diode at 2.10 us, as pwm_inverse began to rise for an MPH turn-off while lx still sat
-at 3.24 V with the clamp reverse-biased. The old comparator passes the same run. The change was
-taken back out until the clamp's step control is understood.
+replica (commit 98ebec2) removed the lag that put the falling trip 6% low. With it, the
+whole-circuit ripple run at tt stopped with too small a step, and ngspice named the class-D clamp
+diode at 2.10 us, where lx sat at 3.24 V with MPH on. The diode was not the cause. The window
+switch was driven from pwm_inverse, so the comparator's flip was a loop of a few fF that turns in
+0.3 ns, and the run stepped into it with a 0.5 ns step. ngspice-45 runs no convergence test on its
+OSDI devices (the PSP transistors and r3_cmc resistors), so the Schottky, with a tolerance of about
+7 pA at 63 nA of reverse current, was the only device that could be named. Removing its reverse
+branch or loosening abstol only moved the stop. The window switch now follows pwm through xma3, so
+the flip loop holds the 110 fF on pwm and the step shrinks before it. The replica bias stays, and
+the falling trip reads 95.5 to 95.9 uA at the four corners (``kr_comp_trip``).
 
 Layout: n-well enclosure, ring corners and the grid
 ----------------------------------------------------
@@ -303,6 +308,51 @@ Extracted amplifier too slow for the whole circuit
 --------------------------------------------------
 
 Magic extracts every 10 um finger of kr_amp as a transistor of its own, 681 against the
-schematic's 108. The whole-circuit ripple run at tt took 568 s with the extracted amplifier
-against 128 s with the schematic, so the layout key stays out of the whole-circuit configuration
-until the run time is brought down.
+schematic's 108. The whole-circuit ripple run at tt took 568 s with that netlist against 128 s with
+the schematic, and the renumbered devices broke the current probes of the quiescent and power-down
+testbenches. ``scripts/extract_kr_amp.py`` now runs Magic itself and merges the fingers back into
+the schematic's devices by their nets, under the schematic's names, keeping the parasitic
+capacitors. signoff's LVS and capacitance checks judge that netlist, and the same ripple run took
+206 s against 158 s on the schematic in a run beside it.
+
+Fourth amplifier cut: probes lost in a nested amplifier
+-------------------------------------------------------
+
+The third cut split kr_amp into a wrapper and kr_amp_open so that its local-loop testbench could
+break the follower drains. The output devices then sat one level down, and the whole-circuit
+quiescent and power-down testbenches, which read xamp.xmpcs and its neighbours by name, found no
+such device. The fourth cut is one flat subcircuit again, and the local-loop testbench splits the
+netlist under test itself (``scripts/amp_local.py``).
+
+Steered reference slices thrown away
+------------------------------------
+
+The third cut steered the unused slice of each follower reference to a rail, which cost 0.93 mA of
+the 3.15 mA that took the whole-circuit quiescent current to 8.78 mA. The fourth cut sends the
+slice into out, where the serving follower takes it, and runs the class-AB pair at 400 uA and the
+follower-gate level shifters at 100 uA with replicas scaled to keep their current densities. The
+quiescent current is 7.55 mA at tt.
+
+Coupling capacitor over the MIM area rule
+-----------------------------------------
+
+The 9.6 pF class-AB coupling capacitor was drawn as one 80 x 80 um plate, and the kit's deck refused
+it (MIM.g, at most 5625 um2 a plate). Splitting it in the layout alone can't pass LVS, because the
+kit compares perimeter as well as area, so the schematic now holds two 40 x 80 um plates (m=2).
+
+Local-loop testbench operating point
+------------------------------------
+
+With the hand-over latches free, the operating point at 1.2 V found no single solution, fell back
+to a transient operating point and stalled. Nodesets on the latch outputs were not enough. The
+testbench now holds nsf_on and psf_on at the state that vset selects, as the switches sit in the
+product at those set points.
+
+Magic's resistor bodies left as floating nets
+---------------------------------------------
+
+Magic writes each rppd body as a net that touches only parasitic capacitors. Merged as they were,
+39 nets had no DC path. The project's extraction folds each such net into its neighbours, which
+keeps 6220 of Magic's 6485 fF; most of what is lost is body-to-substrate capacitance that the rppd
+model already carries.
+

@@ -13,6 +13,7 @@ PARAM_FILE = "params.txt"
 SETPOINT_TOLERANCE = 0.02        # mean output against its set point
 RESIDUAL_LIMIT_V = 2e-3          # rms output left after the DC level and the tones are removed
 PHASE_ANCHOR_DEG = (-170.0, 10.0)  # loop phase at the lowest tone of a lagging loop
+LOCAL_ANCHOR_DEG = (-90.0, 90.0)   # local-loop phase at its lowest frequency
 BAND = 0.02                      # wake-up band around the set point
 MIN_RECORD_AFTER_EDGE_S = 1.5e-6
 MIN_RECORD_AFTER_WAKE_S = 1.0e-6
@@ -203,6 +204,37 @@ def phase_margin(frequencies, gains):
             phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
             return 180 + phase, crossover
     raise MeasureError("loop gain does not fall through 1 within the tones")
+
+
+def worst_margin(frequencies, gains):
+    """Smallest phase margin over every unity-gain crossing of a loop gain, and its frequency.
+
+    None when the gain stays below 1 at every frequency, where the loop cannot encircle -1.
+    """
+    magnitudes = [abs(g) for g in gains]
+    if max(magnitudes) < 1:
+        return None
+    phases = unwrap_degrees([math.degrees(cmath.phase(g)) for g in gains])
+    low, high = LOCAL_ANCHOR_DEG
+    if not low <= phases[0] <= high:
+        raise MeasureError(f"loop phase {phases[0]:.1f} deg at the lowest frequency is not that "
+                           f"of a regulating loop")
+    if magnitudes[-1] >= 1:
+        raise MeasureError("loop gain is still above 1 at the highest frequency")
+    worst = None
+    for index in range(1, len(gains)):
+        if (magnitudes[index - 1] < 1) == (magnitudes[index] < 1):
+            continue
+        upper = math.log(magnitudes[index - 1])
+        lower = math.log(magnitudes[index])
+        share = upper / (upper - lower)
+        f0, f1 = frequencies[index - 1], frequencies[index]
+        crossover = f0 * (f1 / f0) ** share
+        phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+        margin = 180 - abs(phase)
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossover)
+    return worst
 
 
 # BANDWIDTH

@@ -30,16 +30,31 @@ xmt2 window bias_in gnd gnd sg13_hv_nmos w=12.5u l=1.5u ng=25 ; Ith2, 25 units
 
 * Ith2 is added while pwm is low, so the stage turns on at Ith1 + Ith2 and off at Ith1.
 * A wider switch couples enough of the window_on edge into compare to ring pwm at the trip.
+* The switch follows pwm rather than pwm_inverse, so that the loop includes the 110 fF on pwm.
+* Closed on compare and pwm_inverse alone, a few fF, it flipped in 0.3 ns after a slow
+* approach, and the whole-circuit runs stepped 0.5 ns into the flip and stopped. This costs
+* 2 uA of falling trip.
 xmsw compare window_on window gnd sg13_hv_nmos w=4u l=0.45u ; window near 1.7 V at the trip, xmt2 saturated
 
 * OUTPUT
 * The first inverter switches near 2.3 V at tt. There the drain-voltage errors of xm4 and of the
-* thresholds offset that of xm2, and compare swings less before pwm turns.
+* thresholds offset that of xm2.
 xma1n pwm_inverse compare gnd gnd sg13_hv_nmos w=0.5u l=1.5u ; weak, sets the high trip voltage
 xma1p pwm_inverse compare vdd vdd sg13_hv_pmos w=8u l=0.45u
 xma2n pwm pwm_inverse gnd gnd sg13_hv_nmos w=4u l=0.45u ; drives 60 fF of class-D input gates
 xma2p pwm pwm_inverse vdd vdd sg13_hv_pmos w=8u l=0.45u
 xma3n window_on pwm gnd gnd sg13_hv_nmos w=1u l=0.45u ; follows pwm itself
 xma3p window_on pwm vdd vdd sg13_hv_pmos w=2u l=0.45u
+
+* THRESHOLD REPLICA
+* Left alone, compare rests against vdd with xm4 in triode while isense is above Ith1, and on a
+* falling ramp it has to slew 0.8 V on a small current before pwm turns, which put the falling
+* trip 5 uA low. xrcompare ties compare to vref, a copy of the first inverter with its input on its
+* output, so compare sits at the switching voltage and moves 50 mV a microampere, with xm4
+* saturated. No current flows in xrcompare at the trip itself.
+xmrp vref vref replica_supply vdd sg13_hv_pmos w=8u l=0.45u ; as xma1p
+xmrn vref vref gnd gnd sg13_hv_nmos w=0.5u l=1.5u ; as xma1n
+xmren replica_supply enb vdd vdd sg13_hv_pmos w=16u l=0.45u ; 15 mV drop at 50 uA
+xrcompare compare vref gnd rppd w=0.5u l=96u ; 50 kOhm, 2 ns with the compare node
 
 .ends kr_comp

@@ -449,3 +449,62 @@ def test_wake_bench_takes_the_first_switch_turn_on(tmp_path):
         write_run(tmp_path, columns, measure.read_params(tmp_path / measure.PARAM_FILE))
         figures = measure.bench_wake(tmp_path)
         assert figures["hold_lead_us"] == pytest.approx(2.0 - 1.2 - 0.1 * math.log(50), abs=0.005)
+
+
+# LOCAL LOOPS
+LOCAL_FREQUENCIES = [1e5 * 10 ** (index / 20) for index in range(101)]
+
+
+def test_worst_margin_two_poles():
+    poles = [0.3e6, 40e6]
+    gains = [loop(f, 300, poles) for f in LOCAL_FREQUENCIES]
+    margin, crossover = measure.worst_margin(LOCAL_FREQUENCIES, gains)
+    expected, expected_crossover = exact_margin(300, poles)
+    assert margin == pytest.approx(expected, abs=1.0)
+    assert crossover == pytest.approx(expected_crossover, rel=0.03)
+
+
+def test_worst_margin_wrapped_phase():
+    poles = [3e6, 4e6, 5e6]
+    gains = [loop(f, 60, poles) for f in LOCAL_FREQUENCIES]
+    expected, _ = exact_margin(60, poles)
+    margin, _ = measure.worst_margin(LOCAL_FREQUENCIES, gains)
+    assert margin == pytest.approx(expected, abs=2.0)
+    assert margin < 0
+
+
+def test_worst_margin_takes_a_later_crossing():
+    # A resonance lifts the gain back above 1 after the first crossing.
+    def peaked(f, q):
+        f0 = 200e6
+        return loop(f, 10, [1e6]) / (1 - (f / f0) ** 2 + 1j * f / (q * f0))
+
+    for q in (30, 60):
+        gains = [peaked(f, q) for f in LOCAL_FREQUENCIES]
+        margin, crossover = measure.worst_margin(LOCAL_FREQUENCIES, gains)
+        first, first_crossover = measure.phase_margin(LOCAL_FREQUENCIES, gains)
+        assert first > 80
+        assert margin < 10
+        assert crossover > 150e6 > first_crossover
+
+
+def test_worst_margin_of_a_loop_below_unity_gain():
+    assert measure.worst_margin(LOCAL_FREQUENCIES, [loop(f, 0.5, [1e6]) for f in LOCAL_FREQUENCIES]) is None
+    # A follower that carries no current leaves a small capacitive path at any phase.
+    assert measure.worst_margin(LOCAL_FREQUENCIES, [1e-5j * f / 1e6 / (1 + 1j * f / 1e9) for f in LOCAL_FREQUENCIES]) is None
+
+    # Below 1 at low frequency, lifted above 1 by a resonance: both crossings count.
+    def lifted(f):
+        f0 = 100e6
+        return 0.4 / (1 - (f / f0) ** 2 + 1j * f / (10 * f0))
+
+    margin, crossover = measure.worst_margin(LOCAL_FREQUENCIES, [lifted(f) for f in LOCAL_FREQUENCIES])
+    assert margin < 30
+    assert 80e6 < crossover < 130e6
+
+
+def test_worst_margin_refuses_an_inverted_or_unbounded_loop():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_margin(LOCAL_FREQUENCIES, [-loop(f, 100, [1e6]) for f in LOCAL_FREQUENCIES])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_margin(LOCAL_FREQUENCIES, [loop(f, 1e9, [1e3]) for f in LOCAL_FREQUENCIES])

@@ -97,6 +97,7 @@ On a fresh machine with the kit in `$PDK_ROOT`:
 | `make burst` | the main job: builds the sequencer and runs the whole burst (enable, wake-up, envelope, shutdown) at the typical corner, printing the tracking error and the efficiency |
 | `make test` | what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws kr_amp into `build/gds/kr_amp.gds` with KLayout and the kit's PCells |
+| `make extract` | extracts the drawn kr_amp with Magic into `build/extracted_own/kr_amp.spice`, one device for each schematic device |
 | `scripts/ngrun DECK CORNER` | one block testbench from `benches/blocks/` at one corner, in a run folder of its own; it fails on a simulator error or when the deck prints no figure |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
@@ -135,40 +136,39 @@ The schematics carry estimated wire loads, each marked "estimate" beside the cap
 | kr_bias | ib_amp, ib_ampp, ib_sense, ib_comp, vref | 100, 100, 80, 80, 100 fF |
 | kr_lshift | out, outb | 0.1 pF each |
 
-kr_amp is drawn and carries none. The whole-circuit benches still simulate its schematic, so its
-wire capacitance is missing there until the extracted amplifier goes in (`signoff/pending`).
+kr_amp is drawn and carries none: every bench simulates its extraction (Layout of kr_amp).
 kr_comp's only long net (pwm) is counted in kr_classd.
 
 ## Layout of kr_amp
 
 `layout/kr_amp.py` draws kr_amp with klayout.db and the kit's PCells. It reads each device's size
 and nets from `spice/kr_amp.spice` and places it from a table keyed by instance name, and it stops
-on a device that has no place. The devices sit in rows: MPCS, MNCS, MNSF and MPSF are arrays of
-one 10-finger unit (20, 8, 3 and 4 units) inside guard rings, the input pair is split ABBA BAAB
-for a common centroid, and the gain resistors are interdigitated with the two dummies. Each PMOS
-group with its own bulk (vdd, tail, g_nsf, out, c1t, c2t) has an n-well of its own, and every NMOS
-bulk is the one substrate ground. Sources and drains are strapped in Metal1, each terminal drops
-on Metal2 to its net's own Metal3 track under the row, and Metal4 trunks join the rows. Every
-port is labelled on Metal4. The cell is 208.3 by 514.5 um.
+on a device that has no place or a table entry that the schematic lacks. The devices sit in rows:
+MPCS, MNCS, MNSF and MPSF are arrays of one 10-finger unit inside guard rings, the input pair is
+split ABBA BAAB for a common centroid, the gain resistors are interdigitated with the two dummies,
+and the Miller and coupling capacitors sit in a row between the PMOS and NMOS output arrays. Each
+PMOS group with its own bulk (vdd, tail, g_nsf, out, c1t, c2t) has an n-well of its own, and every
+NMOS bulk is the one substrate ground. Sources and drains are strapped in Metal1, each terminal
+drops on Metal2 to its net's own Metal3 track under the row, and Metal4 trunks join the rows.
+Every port is labelled on Metal4. The cell holds 136 devices in 256.0 by 434.3 um.
 
 ![kr_amp layout](doc/kr_amp_layout.png)
 
 The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`).
+
+Magic extracts every finger as a transistor of its own (818 against 136), which made the
+whole-circuit runs four times as long and renumbered the devices that the quiescent and
+power-down testbenches probe. `scripts/extract_kr_amp.py` (`make extract`, part of `make build`)
+runs Magic on the GDS with capacitance to substrate and between wires, merges the fingers back
+into the schematic's devices by their nets, under the schematic's names, and keeps the parasitic
+capacitors. It stops on a device it can't match one to one or whose size is off by more than 1%.
+Every configuration simulates kr_amp from this netlist, and signoff's LVS and capacitance checks
+judge it against the schematic and against Magic's own extraction.
+
 `signoff/kr_amp.toml` judges the drawn amplifier alone: zero DRC errors in the kit's KLayout
-deck, an LVS match of 108 devices and 17 ports, and the output impedance of the extracted netlist at 5 MHz by injected current
-(`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain resistors, DC load on a ramped
-bench sink). From the CI run of commit c82b08d, which ended in SIGNOFF PASS for kr_amp (extracted,
-capacitance only):
-
-| vset | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| 0.5 V | 0.115 Ohm | 0.105 Ohm | 0.161 Ohm | 0.125 Ohm |
-| 1.5 V | 0.090 Ohm | 0.090 Ohm | 0.153 Ohm | 0.097 Ohm |
-| 2.3 V | 0.090 Ohm | 0.122 Ohm | 0.259 Ohm | 0.088 Ohm |
-
-The limit is 4 Ohm. Magic extracts each finger as a transistor of its own (681 against 108), and
-the whole-circuit ripple run at tt (`signoff sim`, one thread) takes 568 s on the extracted
-amplifier against 128 s on the schematic, so the whole-circuit configuration does not yet give kr_amp its layout key.
+deck, an LVS match of 136 devices and 17 ports, and the output impedance of the extracted netlist
+at 5 MHz by injected current (`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain
+resistors, DC load on a ramped bench sink). The limit is 4 Ohm.
 
 Two planted faults check the checks, each a patch in `tests/faults/` that the sign-off command
 applies to a copy: `amp_well_margin` draws each PMOS group's n-well 0.4 um around its tie, which
@@ -186,7 +186,7 @@ caught both.
 | `layout/` | the kr_amp layout script and the generator of its picture |
 | `flow/kr_seq/` | the sequencer's settings for the kit's OpenROAD flow |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `scripts/` | the measurement code, the flow script, the netlist writer for the power-down bench, and the block testbench runner |
+| `scripts/` | the measurement code, the local-loop testbench runner, the kr_amp extraction, the flow script, the netlist writer for the power-down bench, and the block testbench runner |
 | `tests/` | pytest tests of the measurement code and the flow scripts, the RTL testbench, the inputs they use in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the log of design failures and the layout picture |
 
