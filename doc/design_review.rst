@@ -28,7 +28,7 @@ Plan review
      - kr_comp compares with Ith1 + Ith2 while pwm is low and with Ith1 while pwm is high, and
        kr_sense adds Ioff = Ith1 + Ith2/2.
      - Rows comparator_upper_trip and comparator_lower_trip (``comp_trip``) at every corner and
-       over 10 mismatch samples. ``ripple`` prints fsw_mhz. CI run: rising 358 to 362 uA and falling 93.5 to 94.4 uA; over 10 samples 345 to 370 and 89.5 to 95.9 uA, one falling sample under 90 uA (open); 7.3 to 8.1 MHz. A replica bias of the compare node (commit 98ebec2) gave 97.0 to 99.95 uA at eight corners and 93.6 to 99.9 uA over 10 samples, but stopped the whole-circuit ripple run at tt with too small a step in the clamp diode, so it was taken back out.
+       over 10 mismatch samples. ``ripple`` prints fsw_mhz. kr_comp holds its compare node from a replica of the first inverter and switches its window from pwm. CI run: see the README.
    * - R2
      - The first output-impedance targets fit 0.41 Ohm in series with 46 nH, which gives about
        34 mV rms of ripple at 1.5 V. Meeting the zout rows does not imply meeting ripple.
@@ -176,57 +176,43 @@ First-cut review
        loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
        to 58 mA.
      - Misjudged rows, and a headroom fault
-     - The sink ramps in after the amplifier holds. The fourth amplifier cut feeds the follower
-       references into the follower drains and steers the unused slice into out.
-     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. ``kr_amp_headroom``
-       (fourth cut, block testbench): 86.7 to 120 mA at 1.3 V and at least 145 mA at 2.3 V at the
-       four corners, sinking 40 to 58 mA at 1.2 V, but at 0.3 V the output sits 17 to 31 mV above
-       its level before any load, because the folded-cascode output stage leaves saturation below
-       about 0.43 V at ss_hot. Open (``amp_headroom_1v3``).
+     - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored in
+       the product. The third and fourth amplifier cuts (commits 22c9a67 and 36f7ca0) feed the
+       follower references into the follower drains.
+     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: zout at 5 MHz 0.06 to 0.30 Ohm and margin 83.9 to 90.4 deg at every corner, where the first cut read 7.1 Ohm and no value at ss. ``kr_amp_headroom`` on the fourth cut: 86.7 to 120 mA at 1.3 V and at least 145 mA at 2.3 V, 40 to 58 mA sunk at 1.2 V, but at 0.3 V the output sits 17 to 31 mV above its level before any load, because the folded-cascode output leaves saturation below about 0.43 V at ss_hot. Open (``amp_headroom_1v3``).
    * - C9
      - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
        1.1 and 1.3 V.
      - Overlap unstable at risk
-     - Each follower gate sits one Vgs from drive through a same-type replica of the follower
-       (second, third and fourth cuts; the fourth is in the product).
-     - Rows overlap_idle_pcs and overlap_idle_ncs (``amp_idle``, 1 to 4 mA at 1.2 V, no load) at
-       every corner and over 10 mismatch samples. ``kr_amp_quiescent`` on the fourth cut: 1.18
-       and 1.42 mA at tt, 0.37 and 0.59 at ss_cold, 0.95 and 1.15 at ss_hot, 2.89 and 3.17 at
-       ff_hot, 0.82 to 1.53 mA over 10 samples. The replica sources follow vdd and one runs in
-       triode at ss_cold, so the spacing is right only at tt. Open.
+     - Open in the product. The second, third and fourth amplifier cuts (commits 0f46eba,
+       22c9a67 and 36f7ca0) set each follower gate one Vgs from drive through a same-type replica
+       of the follower.
+     - Rows overlap_idle_pcs and overlap_idle_ncs (``amp_idle``, 1 to 4 mA at 1.2 V, no load) at every corner and over 10 mismatch samples; CI run: see the README. Second cut: 0.25 to 2.86 mA against 1 mA. Third cut: 1.04 to 3.52 mA against 2 mA, with 8.78 mA of whole-circuit quiescent current. Fourth cut (extracted, work-tree sign-off run before commit): 0.37 to 3.13 mA at the corners and 0.89 to 1.83 mA over 10 samples, low at ss_cold because the replica sources follow vdd and one runs in triode there. Open.
    * - C10
      - SW1 opening removed the 1 mA reference and the follower at once, a 0.35 to 0.52 V glitch.
      - Output glitch at every hand-over
-     - The reference is steered, not opened: the fourth cut sends the unused slice into out, holds
-       a switched-out drain with a keeper diode and drives the switch gates at 2.5 uA.
-     - Rows handover_glitch (at most 30 mV) and the threshold rows on ``amp_handover``, which
-       ramps vin through both thresholds and back, at every corner and over 10 mismatch samples.
-       ``kr_amp_handover`` on the fourth cut: 10.1, 11.3, 15.1 and 8.5 mV at tt, ss_cold, ss_hot
-       and ff_hot, 9.3 to 11.3 mV over 10 samples.
+     - Open in the product. The second cut keeps the 1 mA reference on each follower drain and
+       opens only the drain switch. The third and fourth cuts steer the unused slice (to a rail,
+       then into out), hold a switched-out drain with a keeper diode and drive the switch gates
+       at 2.5 uA.
+     - Row handover_glitch (at most 30 mV) and the threshold rows on ``amp_handover``, which ramps vin through both thresholds and back, at every corner and over 10 mismatch samples; CI run: see the README. Second cut: 14.3 to 32.8 mV. Third cut: 11.7 to 14.7 mV. Fourth cut: 8.5 to 15.1 mV on the schematic (``kr_amp_handover``), but 32.6 to 41.9 mV extracted. Open.
    * - C11
      - The local loops were never measured, and one rang at 330 MHz at ff_hot and 2.3 V.
      - Oscillation
-     - 4 pF from each common-source gate to out and 9.6 pF between the two gates, in place of the
-       RC to the rails (third and fourth cuts).
-     - Row local_loop_stability (``amp_local``: ``scripts/amp_local.py`` takes the drains of MNSF
-       and MPSF out of the netlist under test and breaks each loop there by double injection,
-       -40 to +92 mA at 0.5, 1.2, 1.5 and 2.3 V). Fourth cut, schematic: 43.2, 42.1 and 42.0 deg
-       at tt, ss_hot and ff_hot, and 40.5 deg over the 24 cases that converge at ss_cold, where
-       the operating point at 1.5 V sourcing 92 mA fails. With Miller caps of 10 x 10 um the same
-       bench reads -43 deg. Earlier attempts: 29.1 to 32.8 deg (second cut), 43.9 to 48.1 deg
-       (third cut). Wider drain switches and a 19.2 pF coupling capacitor reach 47.3 deg at
-       ss_cold but raise the ripple peak at tt to 24.6 mV, so they are not taken in. Open.
+     - Open in the product. The third and fourth cuts put 4 pF from each common-source gate to
+       out and 9.6 pF between the two gates, in place of the RC to the rails.
+     - Row local_loop_stability (``amp_local``: ``scripts/amp_local.py`` takes the drains of MNSF and MPSF out of the netlist under test and breaks each loop there by double injection, -40 mA to the 25 Ohm load current at 0.5, 1.2, 1.5 and 2.3 V); CI run: see the README. With the fourth cut's Miller caps at 10 x 10 um the bench reads -43 deg. Second cut: 29.1 to 32.8 deg. Third cut: 43.9 to 48.1 deg. Fourth cut, schematic, up to +92 mA at every set point: 40.5 to 43.2 deg; extracted, sourcing up to the load current: 50.1 deg at tt. Wider drain switches with a 19.2 pF coupling capacitor reached 47.3 deg at ss_cold but raised the ripple peak at tt to 24.6 mV. Open.
    * - C12
      - Each high-side turn-on added a +35 mV bump, because MPCS's gate moved only through the
        class-AB pair.
      - Misses ripple_peak
      - Open. In the second cut the coupling capacitor of C11 moves the far gate, but its lower
-       crossover (7 to 12 MHz) doubled the ripple at tt to 20 mV rms with a 57 mV peak. The third
-       cut runs the followers at 2 mA and the class-AB pair at 800 uA, which gives 19.4 mV at tt
-       and 35.0 mV at ss_hot (whole-circuit ``ripple``, schematic, ``signoff sim``), where the
-       -35 mV point falls 30 ns after each lx fall, at the sink-to-source crossover. Neither cut
-       is taken in.
-     - Row ripple_peak. CI run: 30.7 to 47.8 mV (open, two recorded attempts).
+       crossover doubled the ripple at tt (57 mV peak). The third cut runs the followers at
+       2 mA and the class-AB pair at 800 uA (19.4 mV at tt, 35.0 mV at ss_hot, schematic). The
+       fourth cut spends less idle current and gives 23.1, 23.6, 36.1 and 24.8 mV at tt,
+       ss_cold, ss_hot and ff_hot extracted, but fails the bandwidth, impedance, margin and
+       power-down rows there, so none of the three is taken in.
+     - Row ripple_peak. CI run: see the README (open, three recorded attempts).
    * - C13
      - The step bench's ringing is the coil resonating with the off-state lx capacitance, driven
        by the starved overlap (C9).

@@ -13,8 +13,7 @@ CELL = "kr_amp"
 # PLACEMENT
 # Rows run from the top down and hold groups. A group shares one tie strip or guard ring and,
 # for PMOS, one n-well, so its devices must have the same bulk. "name*k" places k units of a
-# split device and "name*" places all that are left. Every device of the schematic must find a
-# row of its own kind.
+# split device. Every device of the schematic must find a row of its own kind.
 ROWS = [
     ("pmos", "strip", [
         ["xmpb", "xmpb_off", "xmphi_src", "xmphi", "xmpvcn_src", "xmpvcp", "xmptail", "xmpt1",
@@ -24,44 +23,38 @@ ROWS = [
         ["xmpin1", "xmpin2", "xmpin2", "xmpin1", "xmpin2", "xmpin1", "xmpin1", "xmpin2"],
         ["xmpsh"],
         ["xmpc1a", "xmpc1b"],
-        ["xmpc2a", "xmpc2b"],
-        ["xmpi1", "xmpn1a", "xmpn1b", "xmpi2", "xmpi4", "xmpi5", "xmpn2a", "xmpn2b", "xmn2_off",
-         "xmpi6"]]),
+        ["xmpc2a", "xmpc2b"]]),
     ("pmos", "strip", [
         ["xmpsh_src", "xmpsf_on_off", "xmnsf_sw", "xmpsf_swp", "xmnsf_hold", "xmpref",
-         "xmpref_slice", "xmpref_in", "xmpref_out", "xmnsf_keep", "xmnsf_keep_sw", "xmpcs_off",
-         "xmsw1_p_up", "xmsw1_p_pu", "xmsw1_n_up", "xmsw1_n_pu", "xmsw1_p_off",
-         "xmsw2_p_up", "xmsw2_p_pu", "xmsw2_n_up", "xmsw2_n_pu", "xmsw2_p_off"]]),
+         "xmpref_sw", "xmpcs_off", "xmpi1", "xmpn1a", "xmpn1b", "xmpi2", "xmpi4", "xmpi5",
+         "xmpn2a", "xmpn2b", "xmn2_off", "xmpi6"]]),
     ("pmos", "ring", [["xmpcs*10"]]),
-    ("pmos", "ring", [["xmpcs*10"], ["xmpsf*4"]]),
-    ("passive", "none", [["xcmp", "xcab_a", "xcab_b", "xcmn"]]),
-    ("nmos", "ring", [["xmnsf*3"], ["xmncs*8"]]),
+    ("pmos", "ring", [["xmpcs*10"]]),
+    ("pmos", "ring", [["xmpsf*4"]]),
+    ("nmos", "ring", [["xmnsf*3"], ["xmncs*4"]]),
+    ("nmos", "ring", [["xmncs*4"]]),
     ("nmos", "strip", [
-        ["xmnsh", "xmnsh_snk", "xmnsf_off_off", "xmnsf_swn", "xmpsf_sw", "xmpsf_hold", "xmnref",
-         "xmnref_slice", "xmnref_in", "xmnref_out", "xmpsf_keep", "xmpsf_keep_sw", "xmncs_off",
-         "xmsw1_p_pd", "xmsw1_p_dn", "xmsw1_n_pd", "xmsw1_n_dn", "xmsw1_n_off",
-         "xmsw2_p_pd", "xmsw2_p_dn", "xmsw2_n_pd", "xmsw2_n_dn", "xmsw2_n_off",
-         "xmnd1s", "xmnd2s", "xmnc1a", "xmnc1b", "xmnc2a", "xmnc2b", "xmni1", "xmni1_off",
-         "xmnn1a", "xmnn1b", "xmni2", "xmni4", "xmni4_off", "xmni5", "xmnn2a", "xmnn2b",
-         "xmni6"]]),
+        ["xmnsh", "xmnsh_snk", "xmnsf_off_off", "xmnsf_swn", "xmpsf_sw",
+         "xmpsf_hold", "xmnref", "xmnref_sw", "xmncs_off", "xmnd1s", "xmnd2s", "xmnc1a",
+         "xmnc1b", "xmnc2a", "xmnc2b", "xmni1", "xmni1_off", "xmnn1a", "xmnn1b", "xmni2",
+         "xmni4", "xmni4_off", "xmni5", "xmnn2a", "xmnn2b", "xmni6"]]),
     ("nmos", "strip", [
         ["xmnb", "xmnb_off", "xmnhi", "xmnhi_src", "xmnvcn", "xmnvcp_src", "xmnf1", "xmnf2",
          "xmnc1", "xmnc2", "xmndrive_off", "xmnab_snk", "xmnab", "xmnvbn1", "xmnvbn2",
          "xmnvbp_snk", "xmvbn_off"]]),
-    ("passive", "none", [
+    ("res", "none", [
         ["xrdummy1*2", "xrf1", "xrg", "xrf2", "xrf2", "xrg", "xrf1", "xrdummy2*2"],
-        ["xrcomp"],
-        ["xccomp"],
-        ["xrd1a*9", "xrd1c*4", "xrd1s", "xrd2a*7", "xrd2c*4", "xrd2s"]]),
+        ["xrcomp", "xrzp", "xrzn"]]),
+    ("res", "none", [["xrd1a*9", "xrd1c*4", "xrd1s", "xrd2a*7", "xrd2c*4", "xrd2s"]]),
+    ("cap", "none", [["xccomp", "xczp", "xczn"]]),
 ]
 
-# Output devices are arrays of equal units, the input pair is split for a common centroid,
-# long resistors are cut into series segments and a capacitor with m is drawn as m plates.
+# Output devices are arrays of equal units, the input pair is split for a common centroid and
+# long resistors are cut into series segments.
 UNITS = {"xmpcs": 20, "xmncs": 8, "xmnsf": 3, "xmpsf": 4, "xmpin1": 4, "xmpin2": 4}
 SEGMENT_MAX = 40.0
 
 KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "rppd": "res", "cap_cmim": "cap"}
-ROW_KINDS = {"pmos": ("pmos",), "nmos": ("nmos",), "passive": ("res", "cap")}
 WIDE = {"vdd": 2.0, "gnd": 2.0, "out": 2.0}    # track widths, others 0.4 um
 PORTS = "vdd gnd en enb ib ibp vref vin fb tap out g_pcs g_nsf g_psf g_ncs nsf_on psf_on".split()
 
@@ -127,12 +120,9 @@ def flatten(subcircuits, name, nets, prefix, devices):
             fail(f"{element} uses {plain[-1]}, which has no layout here")
         if element in devices:
             fail(f"two devices are named {element}")
-        plates = int(params.get("m", 1))
-        if plates != 1 and KINDS[plain[-1]] != "cap":
-            fail(f"{element} has m={plates}, which only a capacitor may have here")
         devices[element] = {
             "kind": KINDS[plain[-1]], "nets": local, "w": value_um(params["w"]),
-            "l": value_um(params["l"]), "ng": int(params.get("ng", 1)), "m": plates,
+            "l": value_um(params["l"]), "ng": int(params.get("ng", 1)),
         }
 
 
@@ -158,7 +148,7 @@ def split(devices):
                                 a=nodes[k], c=nodes[k + 1]) for k in range(count)]
         else:
             top, bottom = device["nets"]
-            units[name] = [dict(kind=kind, w=w, l=l, top=top, bottom=bottom)] * device["m"]
+            units[name] = [dict(kind=kind, w=w, l=l, top=top, bottom=bottom)]
     return units
 
 
@@ -286,13 +276,13 @@ def members(kind, group, units, placed):
     """The units that a group draws, taken in table order."""
     chosen = []
     for entry in group:
-        name, star, count = entry.partition("*")
+        name, _, count = entry.partition("*")
         if name not in units:
             fail(f"{name} is in the placement table but not in the schematic")
-        if units[name][0]["kind"] not in ROW_KINDS[kind]:
-            fail(f"{name} has no place in a {kind} row")
+        if units[name][0]["kind"] != kind:
+            fail(f"{name} is no {kind} device")
         first = placed.get(name, 0)
-        last = len(units[name]) if star and not count else first + int(count or 1)
+        last = first + int(count or 1)
         if last > len(units[name]):
             fail(f"{name} is placed more often than it has units")
         placed[name] = last
@@ -300,14 +290,11 @@ def members(kind, group, units, placed):
     return chosen
 
 
-def draw_group(draw, drops, style, chosen, x, y, height):
+def draw_group(draw, drops, kind, style, chosen, x, y, height):
     """Place one group from x; height is the tallest finger of the row. Returns the right edge
     and the lowest drawn edge."""
     start = x
     x += 2.6 if style == "ring" else 1.6
-    if len({unit["kind"] for _, unit in chosen}) > 1:
-        fail(f"the group of {chosen[0][0]} mixes resistors and capacitors")
-    kind = chosen[0][1]["kind"]
     bulks = {unit["b"] for _, unit in chosen} if kind in ("pmos", "nmos") else set()
     if len(bulks) > 1:
         fail(f"the group of {chosen[0][0]} mixes the bulks {', '.join(sorted(bulks))}")
@@ -352,10 +339,6 @@ def trunk_width(net):
     return 3.0 if net in WIDE else 0.4
 
 
-def track_space(net):
-    return 0.6 if net in WIDE else 0.3
-
-
 def main():
     units = split(read_schematic(SCHEMATIC))
     draw = Drawing()
@@ -372,17 +355,17 @@ def main():
             y = snap(cursor - height - 4.0)
         else:
             height = max(unit["l"] for unit in every)
-            y = snap(cursor - height - 2.0)
+            y = snap(cursor - height - (1.5 if kind == "res" else 2.0))
         drops, x, bottom = [], 0.0, y - 2.3
         for group in chosen:
-            x, low = draw_group(draw, drops, style, group, x, y, height)
+            x, low = draw_group(draw, drops, kind, style, group, x, y, height)
             bottom = min(bottom, low)
 
         # tracks, the wide ones nearest to the devices
         tracks, level = {}, bottom - 0.5
         for net in sorted({drop[2] for drop in drops}, key=lambda n: (n not in WIDE, n)):
             tracks[net] = level - track_width(net) / 2
-            level -= track_width(net) + track_space(net)
+            level -= track_width(net) + 0.6
         rows.append((drops, tracks))
         cursor = level - 1.0
 
@@ -402,7 +385,7 @@ def main():
     trunk_x, x = {}, -2.0
     for net in trunked:
         trunk_x[net] = x - trunk_width(net) / 2
-        x -= trunk_width(net) + track_space(net)
+        x -= trunk_width(net) + 0.8
 
     for drops, tracks in rows:
         for xdrop, ydrop, net, layer in drops:

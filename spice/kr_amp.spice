@@ -7,9 +7,9 @@ xmpb ibp ibp vdd vdd sg13_hv_pmos w=20u l=1u ng=2             ; 20 uA reference,
 xmpb_off ibp en vdd vdd sg13_hv_pmos w=2u l=0.45u
 
 xmphi_src bhn ibp vdd vdd sg13_hv_pmos w=100u l=1u ng=10      ; 100 uA into the fast NMOS bias line
-xmnhi bhn bhn gnd gnd sg13_hv_nmos w=10u l=0.45u              ; unit of the follower references
+xmnhi bhn bhn gnd gnd sg13_hv_nmos w=10u l=0.45u              ; unit of the 1 mA follower sinks
 xmnhi_src bhp ib gnd gnd sg13_hv_nmos w=50u l=1u ng=5         ; 100 uA from the fast PMOS bias line
-xmphi bhp bhp vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4         ; unit of the follower references
+xmphi bhp bhp vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4         ; unit of the 1 mA follower sources
 
 * CASCODE BIAS
 xmpvcn_src vcn ibp vdd vdd sg13_hv_pmos w=20u l=1u ng=2
@@ -45,90 +45,48 @@ xrdummy2 gnd gnd gnd rppd w=2u l=77u
 
 * FOLLOWER GATES
 * Both gates track drive at every output voltage, so a follower that is switched back in
-* conducts at once. Only its drain path and part of its reference are switched. The gate
-* spacing is the sum of a PMOS and an NMOS replica, so it tracks MPSF plus MNSF. xmnsh sits
-* near ground where MNSF sits at out, so it runs denser to make up for the body effect.
-xmpsh gnd drive g_nsf g_nsf sg13_hv_pmos w=20u l=0.45u ng=2   ; MPSF / 20, own well as MPSF
+* conducts at once. Only its drain path and its reference are switched.
+xmpsh gnd drive g_nsf g_nsf sg13_hv_pmos w=200u l=0.45u ng=20   ; 100 uA, |Vgs| near Vgs of MNSF at 1 mA
 xmpsh_src g_nsf bhp vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4   ; 100 uA
-xmnsh vdd drive g_psf gnd sg13_hv_nmos w=4.3u l=0.45u ng=1   ; MNSF / 70 at 100 uA
-xmnsh_snk g_psf bhn gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1  ; 100 uA
+xmnsh vdd drive g_psf gnd sg13_hv_nmos w=10u l=0.45u ng=1     ; 100 uA, Vgs near |Vgs| of MPSF at 1 mA
+xmnsh_snk g_psf bhn gnd gnd sg13_hv_nmos w=10u l=0.45u        ; 100 uA
 xmnsf_off_off g_nsf enb gnd gnd sg13_hv_nmos w=4u l=0.45u
 xmpsf_on_off g_psf en vdd vdd sg13_hv_pmos w=4u l=0.45u
 
 * FOLLOWERS
 * Each follower is a flipped voltage follower: its drain feeds the class-AB node pair, so the
-* common-source devices carry the load and the follower keeps its 2 mA.
-xmnsf dn g_nsf out gnd sg13_hv_nmos w=300u l=0.45u ng=30 ; 2 mA
-xmpsf dp g_psf out out sg13_hv_pmos w=400u l=0.45u ng=40 ; 2 mA, own well at out
+* common-source devices carry the load and the follower keeps its 1 mA.
+xmnsf dn g_nsf out gnd sg13_hv_nmos w=300u l=0.45u ng=30      ; 1 mA at Vgs about 0.75 V
+xmpsf dp g_psf out out sg13_hv_pmos w=400u l=0.45u ng=40      ; 1 mA at |Vgs| about 0.85 V, own well at out
 * Each drain switch is a transmission gate, because the common-source gates swing to within
-* 0.6 V of the opposite rail at full load and a single device would cut off there. The
-* references feed the follower drains, so a switch carries only the net drain current.
-xmnsf_sw g_pcs sw1_p dn vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; SW1
-xmnsf_swn g_pcs sw1_n dn gnd sg13_hv_nmos w=40u l=0.45u ng=4   ; SW1
-xmpsf_sw g_ncs sw2_n dp gnd sg13_hv_nmos w=50u l=0.45u ng=5  ; SW2
-xmpsf_swp g_ncs sw2_p dp vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; SW2
+* 0.6 V of the opposite rail at full load and a single device would cut off there.
+xmnsf_sw g_pcs nsf_off dn vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; SW1, idle near 2.3 V
+xmnsf_swn g_pcs nsf_on dn gnd sg13_hv_nmos w=40u l=0.45u ng=4   ; SW1, sourcing with g_pcs low
+xmpsf_sw g_ncs psf_on dp gnd sg13_hv_nmos w=50u l=0.45u ng=5  ; SW2, idle near 0.7 V
+xmpsf_swp g_ncs psf_off dp vdd sg13_hv_pmos w=100u l=0.45u ng=10 ; SW2, sinking with g_ncs high
+* A switched-out follower's drain would float, so a weak device holds it near its rail.
+xmnsf_hold dn nsf_on vdd vdd sg13_hv_pmos w=0.5u l=10u        ; under 10 uA
+xmpsf_hold dp psf_off gnd gnd sg13_hv_nmos w=0.5u l=10u       ; under 10 uA
 
 * FOLLOWER REFERENCES
-* Two fifths of each reference is steered into out while its follower is out, and never
-* opened. The follower then carries more than the rest, and a keeper diode supplies the
-* difference, which holds the drain about 0.5 V from its gate node instead of at a rail.
-* The steered slice feeds the serving follower through out instead of being lost to a rail.
-xmpref dn bhp vdd vdd sg13_hv_pmos w=480u l=0.45u ng=48       ; 1.2 mA for MNSF
-xmpref_slice nsf_slice bhp vdd vdd sg13_hv_pmos w=320u l=0.45u ng=32 ; 0.8 mA
-xmpref_in dn sw1_p nsf_slice vdd sg13_hv_pmos w=80u l=0.45u ng=8
-xmpref_out out sw1_n nsf_slice vdd sg13_hv_pmos w=80u l=0.45u ng=8
-xmnsf_keep nsf_keep nsf_keep vdd vdd sg13_hv_pmos w=50u l=0.45u ng=5 ; MPCS / 40
-xmnsf_keep_sw dn sw1_n nsf_keep vdd sg13_hv_pmos w=40u l=0.45u ng=4
-xmnsf_hold dn nsf_on vdd vdd sg13_hv_pmos w=0.5u l=10u        ; under 10 uA, for power-down
-
-xmnref dp bhn gnd gnd sg13_hv_nmos w=120u l=0.45u ng=12       ; 1.2 mA for MPSF
-xmnref_slice psf_slice bhn gnd gnd sg13_hv_nmos w=80u l=0.45u ng=8 ; 0.8 mA
-xmnref_in dp sw2_n psf_slice gnd sg13_hv_nmos w=40u l=0.45u ng=4
-xmnref_out out sw2_p psf_slice gnd sg13_hv_nmos w=40u l=0.45u ng=4
-xmpsf_keep psf_keep psf_keep gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 ; MNCS / 40
-xmpsf_keep_sw dp sw2_p psf_keep gnd sg13_hv_nmos w=20u l=0.45u ng=2
-xmpsf_hold dp psf_off gnd gnd sg13_hv_nmos w=0.5u l=10u       ; under 10 uA, for power-down
-
-* SWITCH DRIVERS
-* Each switch gate is moved by about 2.5 uA, so SW1 and SW2 and their reference slices take
-* some 200 ns to change. The outer loop then follows the charge that the drain shares with
-* the gate node, instead of the local loop taking it as a step.
-xmsw1_p_up sw1_p_up bhp vdd vdd sg13_hv_pmos w=1u l=0.45u     ; 2.5 uA limit
-xmsw1_p_pu sw1_p nsf_on sw1_p_up vdd sg13_hv_pmos w=2u l=0.45u ; low while MNSF is in
-xmsw1_p_pd sw1_p nsf_on sw1_p_dn gnd sg13_hv_nmos w=1u l=0.45u
-xmsw1_p_dn sw1_p_dn bhn gnd gnd sg13_hv_nmos w=1u l=1.8u      ; 2.5 uA limit
-xmsw1_n_up sw1_n_up bhp vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmsw1_n_pu sw1_n nsf_off sw1_n_up vdd sg13_hv_pmos w=2u l=0.45u ; high while MNSF is in
-xmsw1_n_pd sw1_n nsf_off sw1_n_dn gnd sg13_hv_nmos w=1u l=0.45u
-xmsw1_n_dn sw1_n_dn bhn gnd gnd sg13_hv_nmos w=1u l=1.8u
-
-xmsw2_p_up sw2_p_up bhp vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmsw2_p_pu sw2_p psf_on sw2_p_up vdd sg13_hv_pmos w=2u l=0.45u ; low while MPSF is in
-xmsw2_p_pd sw2_p psf_on sw2_p_dn gnd sg13_hv_nmos w=1u l=0.45u
-xmsw2_p_dn sw2_p_dn bhn gnd gnd sg13_hv_nmos w=1u l=1.8u
-xmsw2_n_up sw2_n_up bhp vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmsw2_n_pu sw2_n psf_off sw2_n_up vdd sg13_hv_pmos w=2u l=0.45u ; high while MPSF is in
-xmsw2_n_pd sw2_n psf_off sw2_n_dn gnd sg13_hv_nmos w=1u l=0.45u
-xmsw2_n_dn sw2_n_dn bhn gnd gnd sg13_hv_nmos w=1u l=1.8u
-* In power-down bhp and bhn are off, so each switch gate is pulled to its off rail.
-xmsw1_p_off sw1_p en vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmsw1_n_off sw1_n enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-xmsw2_p_off sw2_p en vdd vdd sg13_hv_pmos w=1u l=0.45u
-xmsw2_n_off sw2_n enb gnd gnd sg13_hv_nmos w=1u l=0.45u
+xmpref g_pcs_ref bhp vdd vdd sg13_hv_pmos w=400u l=0.45u ng=40 ; 1 mA for MNSF
+xmpref_sw g_pcs nsf_off g_pcs_ref vdd sg13_hv_pmos w=40u l=0.45u ng=4
+xmnref g_ncs_ref bhn gnd gnd sg13_hv_nmos w=100u l=0.45u ng=10 ; 1 mA for MPSF
+xmnref_sw g_ncs psf_on g_ncs_ref gnd sg13_hv_nmos w=20u l=0.45u ng=2
 
 * CLASS-AB PAIR
-* The floating pair is the minimum selector. It runs at 400 uA, so a follower error of a few
-* hundred uA in the overlap only shifts the idle currents.
-xmpab_src g_pcs ibp vdd vdd sg13_hv_pmos w=400u l=1u ng=40    ; 400 uA through the pair
-xmnab_snk g_ncs ib gnd gnd sg13_hv_nmos w=200u l=1u ng=20
-xmnab g_pcs vbn g_ncs gnd sg13_hv_nmos w=40u l=0.45u ng=4
-xmpab g_ncs vbp g_pcs vdd sg13_hv_pmos w=80u l=0.45u ng=8
+* The floating pair is the minimum selector: the common-source device that is not driven
+* keeps about half of its 2 mA idle current.
+xmpab_src g_pcs ibp vdd vdd sg13_hv_pmos w=100u l=1u ng=10    ; 100 uA through the pair
+xmnab_snk g_ncs ib gnd gnd sg13_hv_nmos w=50u l=1u ng=5
+xmnab g_pcs vbn g_ncs gnd sg13_hv_nmos w=10u l=0.45u
+xmpab g_ncs vbp g_pcs vdd sg13_hv_pmos w=20u l=0.45u ng=2
 
 xmpvbn_src vbn ibp vdd vdd sg13_hv_pmos w=50u l=1u ng=5       ; 50 uA
-xmnvbn1 vbn vbn vbn1 gnd sg13_hv_nmos w=10u l=0.45u           ; xmnab / 2
+xmnvbn1 vbn vbn vbn1 gnd sg13_hv_nmos w=10u l=0.45u           ; replica of xmnab
 xmnvbn2 vbn1 vbn1 gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2     ; MNCS / 40, 2 mA idle
 xmpvbp1 vbp1 vbp1 vdd vdd sg13_hv_pmos w=50u l=0.45u ng=5     ; MPCS / 40, 2 mA idle
-xmpvbp2 vbp vbp vbp1 vdd sg13_hv_pmos w=20u l=0.45u ng=2      ; xmpab / 2
+xmpvbp2 vbp vbp vbp1 vdd sg13_hv_pmos w=20u l=0.45u ng=2      ; replica of xmpab
 xmnvbp_snk vbp ib gnd gnd sg13_hv_nmos w=25u l=1u ng=3        ; 50 uA
 
 * The class-AB bias nodes would float when disabled and let the pair conduct between the two
@@ -137,12 +95,12 @@ xmvbn_off vbn enb gnd gnd sg13_hv_nmos w=1u l=0.45u
 xmvbp_off vbp en vdd vdd sg13_hv_pmos w=1u l=0.45u
 
 * LOCAL LOOP COMPENSATION
-* Each Miller capacitor makes its loop gm_f/(s Cm) whatever the output current, and the
-* coupling capacitor moves the far gate with the driven one where the class-AB pair is too slow.
-xcmp g_pcs out cap_cmim w=52u l=52u                           ; 4 pF
-xcmn g_ncs out cap_cmim w=52u l=52u                           ; 4 pF
-xcab_a g_pcs g_ncs cap_cmim w=40u l=80u                       ; 9.6 pF in two plates within the MIM area rule
-xcab_b g_pcs g_ncs cap_cmim w=40u l=80u
+* The output node has no resistive load on the zout bench, so each loop is two integrators;
+* the series resistors add the zero that keeps them stable.
+xrzp g_pcs zp gnd rppd w=10u l=3u                             ; 80 Ohm
+xczp zp vdd cap_cmim w=40u l=40u                              ; 2.4 pF
+xrzn g_ncs zn gnd rppd w=10u l=3u
+xczn zn gnd cap_cmim w=40u l=40u
 
 xmpcs_off g_pcs en vdd vdd sg13_hv_pmos w=10u l=0.45u
 xmncs_off g_ncs enb gnd gnd sg13_hv_nmos w=10u l=0.45u
@@ -186,6 +144,8 @@ xmpn1a n1 enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmpn1b nsf_on c1h n1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmnn1a nsf_on enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmnn1b nsf_on c1h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
+xmpi2 nsf_off nsf_on vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xmni2 nsf_off nsf_on gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 
 xmpi4 c2h ibp vdd vdd sg13_hv_pmos w=2u l=1u ng=1
 xmni4 c2h c2o gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
@@ -197,8 +157,6 @@ xmpn2b psf_on c2l n2 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmn2_off n2 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xmnn2a psf_on enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 xmnn2b psf_on c2l gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
-xmpi2 nsf_off nsf_on vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
-xmni2 nsf_off nsf_on gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 xmpi6 psf_off psf_on vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmni6 psf_off psf_on gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 

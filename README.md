@@ -136,7 +136,8 @@ The schematics carry estimated wire loads, each marked "estimate" beside the cap
 | kr_bias | ib_amp, ib_ampp, ib_sense, ib_comp, vref | 100, 100, 80, 80, 100 fF |
 | kr_lshift | out, outb | 0.1 pF each |
 
-kr_amp is drawn and carries none: every bench simulates its extraction (Layout of kr_amp).
+kr_amp is drawn and carries none. The whole-circuit benches still simulate its schematic, so its
+wire capacitance is missing there until the extracted amplifier goes in (`signoff/pending`).
 kr_comp's only long net (pwm) is counted in kr_classd.
 
 ## Layout of kr_amp
@@ -145,28 +146,29 @@ kr_comp's only long net (pwm) is counted in kr_classd.
 and nets from `spice/kr_amp.spice` and places it from a table keyed by instance name, and it stops
 on a device that has no place or a table entry that the schematic lacks. The devices sit in rows:
 MPCS, MNCS, MNSF and MPSF are arrays of one 10-finger unit inside guard rings, the input pair is
-split ABBA BAAB for a common centroid, the gain resistors are interdigitated with the two dummies,
-and the Miller and coupling capacitors sit in a row between the PMOS and NMOS output arrays. Each
+split ABBA BAAB for a common centroid, and the gain resistors are interdigitated with the two dummies. Each
 PMOS group with its own bulk (vdd, tail, g_nsf, out, c1t, c2t) has an n-well of its own, and every
 NMOS bulk is the one substrate ground. Sources and drains are strapped in Metal1, each terminal
 drops on Metal2 to its net's own Metal3 track under the row, and Metal4 trunks join the rows.
-Every port is labelled on Metal4. The cell holds 136 devices in 256.0 by 434.3 um.
+Every port is labelled on Metal4. The cell holds 108 devices in 208.3 by 514.5 um.
 
 ![kr_amp layout](doc/kr_amp_layout.png)
 
 The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`).
 
-Magic extracts every finger as a transistor of its own (818 against 136), which made the
+Magic extracts every finger as a transistor of its own (681 against 108), which made the
 whole-circuit runs four times as long and renumbered the devices that the quiescent and
 power-down testbenches probe. `scripts/extract_kr_amp.py` (`make extract`, part of `make build`)
 runs Magic on the GDS with capacitance to substrate and between wires, merges the fingers back
 into the schematic's devices by their nets, under the schematic's names, and keeps the parasitic
 capacitors. It stops on a device it can't match one to one or whose size is off by more than 1%.
-Every configuration simulates kr_amp from this netlist, and signoff's LVS and capacitance checks
-judge it against the schematic and against Magic's own extraction.
+`signoff/kr_amp.toml` simulates kr_amp from this netlist, and signoff's LVS and capacitance checks
+judge it against the schematic and against Magic's own extraction. The whole-circuit configuration
+does not give kr_amp its layout key yet (`signoff/pending`), so its rows still run on the
+schematic.
 
 `signoff/kr_amp.toml` judges the drawn amplifier alone: zero DRC errors in the kit's KLayout
-deck, an LVS match of 136 devices and 17 ports, and the output impedance of the extracted netlist
+deck, an LVS match of 108 devices and 17 ports, and the output impedance of the extracted netlist
 at 5 MHz by injected current (`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain
 resistors, DC load on a ramped bench sink). The limit is 4 Ohm.
 
