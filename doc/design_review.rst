@@ -48,14 +48,14 @@ Plan review
      - Misses rows at the slow corners
      - SW1 and SW2 trip at fixed output voltages from vref, with about 50 mV of hysteresis.
      - ``zout``, ``pm`` and ``bw`` print the states of both switches and fail when either moves
-       during the record. CI run: SW1 off and SW2 on at 1.5 and 2.3 V, SW1 on and SW2 off at 0.5 V, both on at 1.2 V, at every corner.
+       during the record. CI run: SW1 off and SW2 on at 1.5 and 2.3 V, SW1 on and SW2 off at 0.5 V, both on at 1.2 V, at every corner. The rows handover_sw1_opens, handover_sw2_opens, handover_both_in_at_1v2 and handover_sw2_in_below_1v2 (``amp_handover``) hold both thresholds at every corner and over 10 mismatch samples; CI run: see the README.
    * - R5
      - Where both loops act, KCL fixes only MPCS minus MNCS, and a follower error of 60 mV can
        drive about 8 mA from MPCS into MNCS.
      - Quiescent and zout at risk
      - The floating class-AB pair is the minimum selector, and the follower gate spacing comes
        from same-type replicas (C9).
-     - ``quiescent`` prints the idle currents of MPCS and MNCS. CI run at tt, 1.5 V, no load: 3.4 and 2.3 mA. No row at 1.2 V yet (C9, open).
+     - ``quiescent`` prints the idle currents of MPCS and MNCS. Rows overlap_crowbar and overlap_crowbar_mismatch hold the current that MPCS and MNCS carry at once during the hand-over ramp at 4 mA, and the overlap_idle rows the idle at 1.2 V (C9). CI run: see the README (open). ``kr_amp_overlap`` sweeps vset from 0.3 to 2.4 V and back with no load; on the fourth cut it printed the larger common-source current at 7.8 mA at tt and 16.9 mA at ff_hot near 1.17 V, and the smaller at 0.26 to 2.1 mA.
    * - R6
      - If the clock stops when en falls, kr_seq stays in RUN and the class-D stage keeps switching.
      - Power-down invariant at risk
@@ -135,8 +135,10 @@ First-cut review
      - Bench conditions
      - Estimates, marked as such, on the nets listed in the README. kr_amp is drawn instead
        (layout/kr_amp.py), so it carries no estimates.
-     - Read in the cell files. The whole-circuit benches still run kr_amp's schematic, so its
-       wire capacitance is not yet in them (open, ``kr_amp_extracted_whole_circuit``).
+     - Read in the cell files. ``scripts/extract_kr_amp.py`` merges Magic's fingers into the
+       schematic's devices, which takes the whole-circuit ripple run from 4.4 to 1.3 times the
+       schematic's run time, but the whole-circuit benches still run kr_amp's schematic (open,
+       ``kr_amp_extracted_whole_circuit``).
    * - C4
      - eff, ripple and quiescent drove the enables through 50 Ohm, and bias_start drove ideal en
        and enb.
@@ -322,7 +324,8 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
    * - ``kr_comp_trip``
      - In the first matching design the rising trip was 390 uA at ff_cold, 11% over Ith1 + Ith2.
        With the matched thresholds the trips are 358 to 364 uA and 93.5 to 94.4 uA at all eight
-       corners.
+       corners. With the replica bias of the compare node the falling trip is 95.3 to 96.0 uA at
+       the four crossings.
    * - ``kr_amp_zout``
      - kr_amp's schematic alone, closed loop, DC load on a ramped sink: output impedance at
        5 MHz 0.05 to 0.16 Ohm at 0.5, 1.5 and 2.3 V, output within 1.1% of its set point, and

@@ -321,8 +321,8 @@ Fourth amplifier cut: probes lost in a nested amplifier
 The third cut split kr_amp into a wrapper and kr_amp_open so that its local-loop testbench could
 break the follower drains. The output devices then sat one level down, and the whole-circuit
 quiescent and power-down testbenches, which read xamp.xmpcs and its neighbours by name, found no
-such device. The fourth cut is one flat subcircuit again, and the local-loop testbench splits the
-netlist under test itself (``scripts/amp_local.py``).
+such device. The fourth cut (commit 36f7ca0) was one flat subcircuit again, and the local-loop
+testbench now splits the netlist under test itself (``scripts/amp_local.py``).
 
 Steered reference slices thrown away
 ------------------------------------
@@ -330,15 +330,17 @@ Steered reference slices thrown away
 The third cut steered the unused slice of each follower reference to a rail, which cost 0.93 mA of
 the 3.15 mA that took the whole-circuit quiescent current to 8.78 mA. The fourth cut sends the
 slice into out, where the serving follower takes it, and runs the class-AB pair at 400 uA and the
-follower-gate level shifters at 100 uA with replicas scaled to keep their current densities. The
-quiescent current is 7.55 mA at tt.
+follower-gate level shifters at 100 uA with replicas scaled to keep their current densities. Its
+whole-circuit quiescent current was 7.41 mA at tt, extracted.
 
 Coupling capacitor over the MIM area rule
 -----------------------------------------
 
 The 9.6 pF class-AB coupling capacitor was drawn as one 80 x 80 um plate, and the kit's deck refused
 it (MIM.g, at most 5625 um2 a plate). Splitting it in the layout alone can't pass LVS, because the
-kit compares perimeter as well as area, so the schematic now holds two 40 x 80 um plates (m=2).
+kit compares perimeter as well as area. Two 40 x 80 um plates written as one instance with m=2
+passed LVS but broke every mismatch run, because the kit's mismatch model of cap_cmim takes no m,
+so the fourth cut held two named instances.
 
 Local-loop testbench operating point
 ------------------------------------
@@ -353,6 +355,17 @@ Magic's resistor bodies left as floating nets
 
 Magic writes each rppd body as a net that touches only parasitic capacitors. Merged as they were,
 39 nets had no DC path. The project's extraction folds each such net into its neighbours, which
-keeps 6220 of Magic's 6485 fF; most of what is lost is body-to-substrate capacitance that the rppd
-model already carries.
+keeps 3819 of Magic's 4089 fF for the first-cut layout; most of what is lost is body-to-substrate
+capacitance that the rppd model already carries.
+
+Fourth amplifier cut failed extracted
+-------------------------------------
+
+On its block testbenches (schematic) the fourth cut held the hand-over glitch to 8.5 to 15.1 mV and
+the quiescent current to 7.55 mA, and its whole-circuit ripple peak was 23 mV at tt. Extracted in
+the whole circuit, the bandwidth record at tt carried 14.3 mV rms outside its tones and eight of
+twelve impedance and margin records 2.9 to 3.9 mV, so those rows gave no value. The power-down
+current still moved between its two windows at every corner, and the hand-over glitch grew to 32.6
+to 41.9 mV. These benches were not run on its schematic, so the part that the wiring adds is not
+known. The first cut and its layout went back in.
 
