@@ -83,7 +83,7 @@ Plan review
      - CI time at risk
      - Output devices with wide fingers, faults aimed at short rows, measured nodes saved only,
        shorter pre-roll.
-     - The README records each bench's CPU time from the CI run. The CI run took 69 minutes and 519 CPU minutes, over the 30-minute aim (open); that of commit c82b08d took 36.6 minutes and 268 CPU minutes. burst and wake now restore ngspice's default trtol for the XSPICE parts with a 2 ns step, and eff runs at twice the default trtol: 49, 51 and 28% less CPU time at tt with the same figures. Magic's extraction of kr_amp has one transistor a finger, which makes the whole-circuit ripple run at tt 4.4 times as long (568 against 128 s), so the extracted amplifier is not yet in the whole circuit (open).
+     - The README records each bench's CPU time from the CI run. The CI run of commit 502ceb1 took 69 minutes and 519 CPU minutes; that of commit 3c3576d took 43.1 minutes and 334 CPU minutes with the amplifier rows, over the 30-minute aim (open). burst and wake restore ngspice's default trtol for the XSPICE parts with a 2 ns step, and eff runs at twice the default trtol. Magic's extraction of kr_amp has one transistor a finger (4.4 times the ripple run time); the project's extraction merges them back and takes 1.3 times, but the extracted amplifier is not yet in the whole circuit (open).
    * - R10
      - lx swings past both rails in every dead time.
      - Recorded, now a row
@@ -331,5 +331,6 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
        5 MHz 0.05 to 0.16 Ohm at 0.5, 1.5 and 2.3 V, output within 1.1% of its set point, and
        the hand-over switches in their expected states.
 
-The CI run named above is that of commit 502ceb1. The CI run of commit c82b08d repeated every row
-figure quoted here to its printed digits, in 36.6 minutes against 69.
+The CI run named above is that of commit 502ceb1, whose row figures the runs of commits c82b08d
+and 3c3576d repeated to their printed digits, except where the comparator's replica bias (3c3576d)
+moved them: the README gives that run's table.
