@@ -34,9 +34,10 @@ signoff/kadrail.toml` that `.ci/run` made on a clean clone of commit 3c3576d wit
 judged extracted in a configuration of its own (see Layout of kr_amp), but the whole-circuit rows
 still run on its schematic. The run ended in SIGNOFF OPEN for kadrail, because every failing row
 stands in `signoff/pending` with its reason, and in SIGNOFF PASS for kr_amp. Against the run of
-commit c82b08d only the rows that the comparator's replica bias touches moved (efficiency at tt
-66.59 against 66.78%, quiescent current 5.71 against 5.63 mA, the falling trip 95.5 to 95.9
-against 93.5 to 94.4 uA).
+commit c82b08d only the comparator and the switching rows moved, for the comparator's replica bias
+(for example efficiency at tt 66.59 against 66.78%, tracking error at ff_hot 14.0 against
+12.1 mV, quiescent current 5.71 against 5.63 mA, the falling trip 95.5 to 95.9 against 93.5 to
+94.4 uA); zout, pm, bw, hold and power-down read the same.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
