@@ -141,10 +141,10 @@ def summary(figures, expected):
     return {**figures, "local_cases": expected, "local_pm_deg": min(margins)}
 
 
-def run_loop(folder, header, loop):
+def run_loop(folder, header, loop, amp_open):
     work = folder / loop
     work.mkdir(exist_ok=True)
-    (work / "kr_amp_open.spice").write_text((folder / "kr_amp_open.spice").read_text())
+    (work / "kr_amp_open.spice").write_text(amp_open)
     deck = write_deck(work, header, loop)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (work / "local.log").write_text(run.stdout + run.stderr)
@@ -167,10 +167,10 @@ def main(argv=None):
             netlist = Path(args.netlist).read_text()
         except OSError as error:
             raise LocalError(f"cannot read {args.netlist}: {error.strerror}") from error
-        (folder / "kr_amp_open.spice").write_text(split_amp(netlist))
+        amp_open = split_amp(netlist)
         figures = {}
         for loop in FOLLOWERS:
-            figures.update(run_loop(folder, args.header, loop))
+            figures.update(run_loop(folder, args.header, loop, amp_open))
         currents = re.search(r"^\s*foreach ia (.+)$", DECK.read_text(), re.M)
         if not currents:
             raise LocalError(f"{DECK.name} has no list of load currents")

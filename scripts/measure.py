@@ -196,14 +196,19 @@ def phase_margin(frequencies, gains):
         raise MeasureError(f"loop gain {magnitudes[0]:.3g} is below 1 at the lowest tone")
     for index in range(1, len(gains)):
         if magnitudes[index] < 1:
-            upper = math.log(magnitudes[index - 1])
-            lower = math.log(magnitudes[index])
-            share = upper / (upper - lower)
-            f0, f1 = frequencies[index - 1], frequencies[index]
-            crossover = f0 * (f1 / f0) ** share
-            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            phase, crossover = unity_crossing(frequencies, magnitudes, phases, index)
             return 180 + phase, crossover
     raise MeasureError("loop gain does not fall through 1 within the tones")
+
+
+def unity_crossing(frequencies, magnitudes, phases, index):
+    """Phase and frequency where the gain passes 1 between points index - 1 and index, log-log."""
+    upper = math.log(magnitudes[index - 1])
+    lower = math.log(magnitudes[index])
+    share = upper / (upper - lower)
+    f0, f1 = frequencies[index - 1], frequencies[index]
+    phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+    return phase, f0 * (f1 / f0) ** share
 
 
 def worst_margin(frequencies, gains):
@@ -225,12 +230,7 @@ def worst_margin(frequencies, gains):
     for index in range(1, len(gains)):
         if (magnitudes[index - 1] < 1) == (magnitudes[index] < 1):
             continue
-        upper = math.log(magnitudes[index - 1])
-        lower = math.log(magnitudes[index])
-        share = upper / (upper - lower)
-        f0, f1 = frequencies[index - 1], frequencies[index]
-        crossover = f0 * (f1 / f0) ** share
-        phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+        phase, crossover = unity_crossing(frequencies, magnitudes, phases, index)
         margin = 180 - abs(phase)
         if worst is None or margin < worst[0]:
             worst = (margin, crossover)
