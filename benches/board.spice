@@ -12,8 +12,8 @@ ctrace_vout vout 0 3p
 .ends board_inductor
 
 * PA LOAD
-.subckt board_load vout gnd
-rload vout gnd 25
+.subckt board_load vout vss
+rload vout vss 25
 .ends board_load
 
 * ENVELOPE SOURCE IMPEDANCE
@@ -52,8 +52,8 @@ xwire2 board die board_bondwire
 * PAD
 * Pad and ESD capacitance of a signal pin, an estimate. Without it a bond wire into a few fF of
 * gate rings near 70 GHz at every logic edge.
-.subckt board_pad die gnd
-cpad die gnd 1p
+.subckt board_pad die vss
+cpad die vss 1p
 .ends board_pad
 
 * PACKAGE

@@ -55,8 +55,8 @@ UNITS = {"xmpcs": 20, "xmncs": 8, "xmnsf": 3, "xmpsf": 4, "xmpin1": 4, "xmpin2":
 SEGMENT_MAX = 40.0
 
 KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "rppd": "res", "cap_cmim": "cap"}
-WIDE = {"vdd": 2.0, "gnd": 2.0, "out": 2.0}    # track widths, others 0.4 um
-PORTS = "vdd gnd en enb ib ibp vref vin fb tap out g_pcs g_nsf g_psf g_ncs nsf_on psf_on".split()
+WIDE = {"vdd": 2.0, "vss": 2.0, "out": 2.0}    # track widths, others 0.4 um
+PORTS = "vdd vss en enb ib ibp vref vin fb tap out g_pcs g_nsf g_psf g_ncs nsf_on psf_on".split()
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0),
@@ -139,8 +139,8 @@ def split(devices):
             units[name] = [dict(kind=kind, w=w / count, l=l, ng=ng // count, d=d, g=g, s=s, b=b)] * count
         elif kind == "res":
             first, last, bulk = device["nets"]
-            if bulk != "gnd":
-                fail(f"{name} sits on the substrate, which is gnd")
+            if bulk != "vss":
+                fail(f"{name} sits on the substrate, which is vss")
             count = max(1, math.ceil(l / SEGMENT_MAX - 1e-9))
             length = round(l / count, 2)
             nodes = [first] + [f"{name}_{k}" for k in range(1, count)] + [last]

@@ -86,7 +86,7 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--name", required=True, help="name of the written subcircuit")
     parser.add_argument("--supply", default="vddd")
-    parser.add_argument("--ground", default="gnd")
+    parser.add_argument("--ground", default="vss")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
 

@@ -1,4 +1,4 @@
-.subckt kadrail vdd vddd gnd pvdd pgnd vin vout lx en clk rst_n
+.subckt kadrail vdd vddd vss pvdd pgnd vin vout lx en clk rst_n
 
 * LOGIC INPUTS
 aadc_in [clk rst_n en] [clk_d rst_n_d en_d] kadrail_adc
@@ -17,6 +17,6 @@ rout_bias en_bias_s en_bias 2k
 rout_amp en_amp_s en_amp 2k
 rout_classd en_classd_s en_classd 2k
 
-xcore vdd vddd gnd pvdd pgnd vin vout lx en_bias en_amp en_classd kr_core
+xcore vdd vddd vss pvdd pgnd vin vout lx en_bias en_amp en_classd kr_core
 
 .ends kadrail

@@ -1,9 +1,9 @@
-.subckt kr_classd vdd gnd pvdd pgnd en enb pwm lx
+.subckt kr_classd vdd vss pvdd pgnd en enb pwm lx
 
 * INPUT GATES
 * high_request is low while pwm is high and the stage is enabled
-xmxn1 high_request pwm xmid gnd sg13_hv_nmos w=8u l=0.45u ; drives 60 fF of NOR input
-xmxn2 xmid en gnd gnd sg13_hv_nmos w=8u l=0.45u
+xmxn1 high_request pwm xmid vss sg13_hv_nmos w=8u l=0.45u ; drives 60 fF of NOR input
+xmxn2 xmid en vss vss sg13_hv_nmos w=8u l=0.45u
 xmxp1 high_request pwm vdd vdd sg13_hv_pmos w=8u l=0.45u
 xmxp2 high_request en vdd vdd sg13_hv_pmos w=8u l=0.45u
 xmxh xmid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
@@ -11,8 +11,8 @@ xmxh xmid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when dis
 * low_request is high while pwm is low and the stage is enabled
 xmyp1 ymid pwm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 ; stacked pair drives 40 fF of NAND input
 xmyp2 low_request enb ymid vdd sg13_hv_pmos w=16u l=0.45u ng=2
-xmyn1 low_request pwm gnd gnd sg13_hv_nmos w=4u l=0.45u
-xmyn2 low_request enb gnd gnd sg13_hv_nmos w=4u l=0.45u
+xmyn1 low_request pwm vss vss sg13_hv_nmos w=4u l=0.45u
+xmyn2 low_request enb vss vss sg13_hv_nmos w=4u l=0.45u
 xmyh ymid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 * HIGH-SIDE CHAIN
@@ -97,7 +97,7 @@ xdecap pvdd decap_mid cap_cmim w=72u l=72u m=64 ; 500 pF in 7.8 pF units, 0.33 m
 xdamp decap_mid pgnd pgnd rppd w=140u l=0.5u ; 1.4 Ohm
 
 * WIRE LOADS
-cwire_pwm pwm gnd 50f ; estimate, 300 um from kr_comp
+cwire_pwm pwm vss 50f ; estimate, 300 um from kr_comp
 cwire_high gate_high pgnd 0.3p ; estimate, gate bus along the MPH array
 cwire_low gate_low pgnd 0.2p ; estimate, gate bus along the MNL array
 cwire_lx lx pgnd 1p ; estimate, lx bus from both arrays and the clamp to the pads

@@ -9,10 +9,10 @@
 .include $ROOT/benches/board.spice
 
 * MISMATCH WRAPPER
-.subckt comp_mismatch vdd gnd en enb ib isense pwm
+.subckt comp_mismatch vdd vss en enb ib isense pwm
 .include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mod_mismatch.lib
 .include $ROOT/spice/kr_comp.spice
-xcomp vdd gnd en enb ib isense pwm kr_comp
+xcomp vdd vss en enb ib isense pwm kr_comp
 .ends comp_mismatch
 
 * SUPPLIES AND ENABLES
