@@ -1,5 +1,6 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -24,7 +25,7 @@ build/seq/kr_seq.json: $(RTL) scripts/synth_seq.tcl
 	@mkdir -p $(@D)
 	CELL_LIB=$(CELL_LIB) yosys -q -l build/seq/synth.log -c scripts/synth_seq.tcl
 
-build/seq/kr_seq_cells.spice: build/seq/kr_seq.json scripts/cells_to_spice.py
+build/seq/kr_seq_cells.spice: build/seq/kr_seq.json scripts/cells_to_spice.py | $(VENV)/bin/python
 	$(PYTHON) scripts/cells_to_spice.py $< $(CELL_SPICE) --top kr_seq --name kr_seq_cells --output $@
 
 # LAYOUT
@@ -41,13 +42,18 @@ layout-picture: build/gds/kr_amp.gds
 .PHONY: extract
 extract: build/extracted_own/kr_amp.spice
 
-build/extracted_own/kr_amp.spice: build/gds/kr_amp.gds spice/kr_amp.spice scripts/extract_kr_amp.py
+build/extracted_own/kr_amp.spice: build/gds/kr_amp.gds spice/kr_amp.spice scripts/extract_kr_amp.py | $(VENV)/bin/python
 	$(PYTHON) scripts/extract_kr_amp.py --gds $< --schematic spice/kr_amp.spice --output $@
 
 # TESTS
 test: build pytest signoff
 
-pytest:
+# pytest lives in a virtual environment of its own, so a fresh machine needs only python3-venv
+$(VENV)/bin/python:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
+
+pytest: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

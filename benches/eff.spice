@@ -40,6 +40,7 @@ xload vout 0 board_load
 .csparam tend={tend}
 .csparam vdd_bench={vdd}
 .csparam vddd_bench={vddd}
+.csparam fenv_bench={fenv}
 * trtol is twice its default, which takes a fifth fewer steps for the same figures. A looser reltol
 * is no option, because the class-D clamp diode then stops the run with too small a step.
 .options method=gear reltol=1e-4 trtol=14
@@ -61,5 +62,6 @@ echo "tend $&tend" >> params.txt
 echo "vdd $&vdd_bench" >> params.txt
 echo "vddd $&vddd_bench" >> params.txt
 echo "rload 25" >> params.txt
+echo "fenv $&fenv_bench" >> params.txt
 .endc
 .end

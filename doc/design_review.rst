@@ -281,7 +281,9 @@ Review of the plan's changes
      - Shared bond wires ring the analog ground by +-35 to +-66 mV.
      - Misses the wake-up band
      - pvdd and pgnd on their own pins, damped decoupling.
-     - ``ripple`` prints die_gnd_swing_mv and die_pgnd_swing_mv. CI run: pgnd 44 to 63 mV, analog ground under 0.01 mV.
+     - ``ripple`` prints die_gnd_swing_mv and die_pgnd_swing_mv. The earlier "analog ground
+       under 0.01 mV" was the node-0 fault of D1. ``signoff sim`` of ripple at tt, extracted, with
+       the grounds renamed: die ground 6.2 mV, pgnd 59 mV.
    * - A4
      - Starting from .ic under uic rings the package to 6.9 V.
      - Bench conditions
@@ -293,6 +295,155 @@ Review of the plan's changes
      - Bench fails a good circuit
      - 0.9 to 1.1 us and 1.9 to 2.1 us.
      - As C1.
+
+Review of the drawn first cut
+-----------------------------
+
+This review read the ripple and stability waveforms of the drawn first cut at tt, ss_hot and
+ff_hot, ran the fourth cut's extracted bandwidth bench again, and ran whole-circuit cases that no
+testbench of the project used then (a tracking run on another envelope, a 0.5 to 2.3 V envelope
+step, DC outputs with the class-D stage running, and a trial of the whole configuration with
+kr_amp's layout key on commit addaa91).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last result
+   * - D1
+     - Every block named its ground port gnd, which ngspice takes as node 0, so the core's return
+       current bypassed the ground bond wires and the die ground swung under 0.01 mV at 1.5 V.
+     - Model fault, every whole-circuit figure had an ideal analog ground
+     - Every ground port and device terminal is vss, tied to die_gnd by the benches.
+     - ``ripple`` prints die_gnd_swing_mv. ``signoff sim`` of ripple at tt, extracted: 6.2 mV
+       (was under 0.01 mV). Every whole-circuit row is run again in the CI run.
+   * - D2
+     - At 1.5 V only g_ncs is in the serving MPSF loop, and MPCS follows through the 100 uA
+       class-AB pair at about 26 mV/ns. Each ripple cycle dips -24.5 mV (tt) and -47.4 mV (ss_hot)
+       at the sink-to-source crossover and lags +23.7 and +31.1 mV after the high-side turn-on.
+     - Misses ripple_peak, hence wake_up
+     - Fifth cut: the serving follower drives both common-source gates through a class-AB cross
+       drive of at least 1.2 mA (E1).
+     - Row ripple_peak at every corner (open, fifth cut).
+   * - D3
+     - The MPSF local loop oscillates at 386 to 401 MHz in zout at ff_hot, 2.3 V, sinking 20 mA
+       (amp_local -8.4 deg at 449 MHz), and has 3.9 deg at ff_hot, 1.5 V with no load.
+     - Oscillation
+     - Fifth cut: Miller capacitors from each common-source gate to out, 300 uA follower-gate
+       level shifters.
+     - Row local_loop_stability (open, fifth cut).
+   * - D4
+     - The winding capacitance alone puts +16.3, +10.5 and +20.9 mV on the 25 Ohm node at each
+       rising lx edge (tt, ss_hot, ff_hot) and -14.2, -9.1 and -17.2 mV at each falling edge. The
+       steady inductive part is only 5 to 9 mV, so the pending reason of ripple_peak named the
+       wrong cause.
+     - Misses ripple_peak, record wrong
+     - The pending reasons of ripple_peak and wake_up give the parts. Fifth cut: MPH's turn-on
+       slowed to 5 to 6 ns.
+     - Row ripple_peak, both signs (open, fifth cut).
+   * - D5
+     - The fourth cut's 2.5 uA hand-over switch drivers take about 0.4 us, so extracted its
+       start-up hand-over ran 0.24 us into the bandwidth record at tt (14.3 mV outside the tones).
+     - Voids extracted records
+     - Fifth cut: make-before-break hand-over, the incoming side in within a few ns (E3).
+     - ``bw``, ``zout`` and ``pm`` extracted at every corner (fifth cut).
+   * - D6
+     - A held-out envelope at tt left 3 x vin by over 50 mV fifteen times (largest -295 mV for
+       5 ns), all with vout between 1.06 and 1.35 V. A 0.5 to 2.3 V envelope step and back
+       overshot +196 mV and on the fall stalled near 1.1 V, then fell to 0.13 V.
+     - Output glitches up to 0.3 V
+     - Fifth cut (E3). ``eff`` now prints the peak tracking error with the loop delay at 100 kHz
+       taken out, the delay, the output level at the peak and the rms error in the hand-over band.
+     - Row tracking_peak (45 mV) at every corner (open, fifth cut). ``signoff sim`` of eff at
+       tt, extracted: PEAK_TT.
+   * - D7
+     - ``kr_classd_switch`` reported under 3.3 mV at the load at eight corners, while the whole
+       circuit puts 10.5 to 20.9 mV there at each rising lx edge.
+     - Testbench hides its fault
+     - The testbench loads the stage as the whole circuit does: the coil with its winding
+       capacitance, the vout bond pair, the 25 Ohm node, and an amplifier of about 7 nH and
+       0.15 Ohm.
+     - D7_RESULT
+   * - D8
+     - With the class-D stage running at a DC output (tt) the amplifier's mean current is -5.75 mA
+       at 0.5 V and +5.38 mA at 2.3 V, because the 12.7 ns loop delay meets slopes that differ
+       with vout. It costs up to about 5 mW.
+     - Efficiency
+     - Fifth cut: comparator and driver delay near 6 ns.
+     - ``eff`` prints amp_mean_ma; ``ripple`` will print the amplifier's mean current (fifth cut).
+   * - D9
+     - ``make test``, the README's test command, stopped at once on a fresh machine with "No
+       module named pytest".
+     - Set-up
+     - ``make test`` makes build/venv with pytest itself, and ``.ci/run`` calls it.
+     - ``bash .ci/run`` and ``make test`` on a clean clone with an empty HOME (CI run).
+   * - D10
+     - With both power switches off, lx floats and the coil rings with about 15 pF at 26 to
+       29 MHz, Q of a few hundred. In the layout-key trial bw at three corners and zout and pm at
+       1.5 V carried 2.0 to 4.3 mV rms outside their tones and gave no value.
+     - Voids extracted bw, zout and pm
+     - D10_FIX
+     - D10_RESULT
+   * - D11
+     - In the same trial zout and pm at ss_hot, 2.3 V parked at 0.99 V, because the NMOS loop
+       cannot carry the ramped 92 mA past its hand-over near 1.3 V at ss_hot (C8).
+     - Misses zout and pm there
+     - Fifth cut: the hand-over triggered from vin (E3).
+     - Rows zout and pm at ss_hot, 2.3 V, extracted (open, fifth cut). D11_RESULT
+
+Review of the fifth-cut plan
+----------------------------
+
+The plan of the fifth amplifier cut was reviewed by reading, with the cases worked by hand. None of
+these is built yet, so each stays open until that cut runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, last result
+   * - E1
+     - A fixed 0.4 mA mirror (0.6 mA with the pair) slews g_pcs into 10 pF of Miller and 3.8 pF
+       of gate at only 29 to 43 mV/ns, no better than the first cut.
+     - Misses ripple_peak
+     - A class-AB cross drive idling at a few hundred microamperes that delivers at least 1.2 mA,
+       with the Miller capacitor chosen together with it.
+     - ``amp_local`` will print the gate slew; row ripple_peak at ss_hot (open).
+   * - E2
+     - With Rg on the die ground, vout = 3 vin - 2 v(die_gnd), and the falling lx spike adds -14
+       to -21 mV, so the bound at ss_hot is 33.5 mV and the negative side at ff_hot 26.7 mV.
+     - Misses ripple_peak and wake_up
+     - Rg and the output references on a quiet sgnd pin, both signs budgeted with 3 mV margin,
+       MPH's turn-off slowed where needed.
+     - Rows ripple_peak and wake_up (open).
+   * - E3
+     - A 0.5 to 2.3 V step crosses the hand-over band in about 3 ns while the switches take about
+       100 ns, so the only side in service stalls near 1.4 V; on the fall the coil holds vout up.
+     - Output glitches, stalls
+     - Make before break, triggered from vin; the outgoing side released over about 100 ns once
+       the incoming follower carries its bias; a starved follower drives no cross current.
+     - A large-step testbench at every corner and row tracking_peak (open).
+   * - E4
+     - The cut asked for 1 to 2 mA in each common-source device at 1.25 V while the minimum
+       selector held the smaller under 0.5 mA, so the idle steps at 1.3 V.
+     - Idle current, glitches
+     - One idle law over the whole range.
+     - ``amp_idle`` and ``amp_handover`` over the overlap (open).
+   * - E5
+     - The added currents take the quiescent current to about 7.1 mA, and with the edge shaping
+       efficiency to about 61% at tt and 57.5 to 59% at ff_hot.
+     - Efficiency
+     - Budget from the measured 66.6% at 5.71 mA, comparator and driver delay halved, the
+       stretch weighed against each current.
+     - Rows efficiency and efficiency_stretch, extracted (open).
 
 Crossed corners
 ---------------

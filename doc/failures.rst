@@ -369,3 +369,15 @@ current still moved between its two windows at every corner, and the hand-over g
 to 41.9 mV. These benches were not run on its schematic, so the part that the wiring adds is not
 known. The first cut and its layout went back in.
 
+
+Block grounds on ngspice's node 0
+---------------------------------
+
+Every leaf cell, kr_core and kadrail named its ground port gnd, which ngspice takes as the global
+node 0 inside a subcircuit too. The core's return current therefore never passed the package's
+ground bond wires, and the die ground swung under 0.01 mV at 1.5 V while the class-D ground swung
+44 to 64 mV. Every ground port and device terminal is now vss, tied to die_gnd by the benches, and
+the board's pad and load subcircuits take vss as well. With that the die ground swings 6.2 mV in
+the ripple testbench at tt on the extracted amplifier (``signoff sim`` of ripple), and the
+whole-circuit run takes about twice the CPU time, because the die ground is now a node of the
+solution.

@@ -18,6 +18,7 @@ BAND = 0.02                      # wake-up band around the set point
 MIN_RECORD_AFTER_EDGE_S = 1.5e-6
 MIN_RECORD_AFTER_WAKE_S = 1.0e-6
 SWITCH_ON_V = 1.0                # gate drive at which MPH or MNL conducts
+HANDOVER_BAND_V = (1.05, 1.35)   # output level where the follower hand-over acts, thresholds +-50 mV
 
 
 class MeasureError(Exception):
@@ -137,6 +138,45 @@ def residual_rms(time, values, frequencies):
             model += (amplitude * cmath.exp(2j * math.pi * frequency * t)).real
         rest.append(v - model)
     return rms(time, rest)
+
+
+def resample(time, values, queries):
+    """values at rising query times, linear between points; queries must lie in the record."""
+    if queries[0] < time[0] or queries[-1] > time[-1]:
+        raise MeasureError(f"{queries[0]:.4g} to {queries[-1]:.4g} s is outside the record")
+    found, index = [], 0
+    for query in queries:
+        while time[index + 1] < query:
+            index += 1
+        t0, t1 = time[index], time[index + 1]
+        share = (query - t0) / (t1 - t0)
+        found.append(values[index] + share * (values[index + 1] - values[index]))
+    return found
+
+
+def aligned_error(time, vout, source_time, source, gain, delay):
+    """vout less gain times the source as it was one delay earlier."""
+    earlier = resample(source_time, source, [t - delay for t in time])
+    return [v - gain * s for v, s in zip(vout, earlier)]
+
+
+def tone_delay(time, output, source, frequency):
+    """Delay of output behind source at one tone, from their phases; the window holds whole periods."""
+    turn = cmath.phase(phasor(time, source, frequency) / phasor(time, output, frequency))
+    return turn / (2 * math.pi * frequency)
+
+
+def band_rms(time, values, level, band):
+    """rms of values over the stretches where level lies inside band."""
+    low, high = band
+    square, span = 0.0, 0.0
+    for t0, t1, a, b, l0, l1 in zip(time, time[1:], values, values[1:], level, level[1:]):
+        if low <= (l0 + l1) / 2 <= high:
+            square += (t1 - t0) * (a * a + b * b) / 2
+            span += t1 - t0
+    if span <= 0:
+        raise MeasureError(f"vout never lies between {low} and {high} V")
+    return math.sqrt(square / span)
 
 
 def crossings(time, values, level, direction):
@@ -458,8 +498,19 @@ def bench_eff(folder):
     pin = mean(time, power_in)
     if pin <= 0:
         raise MeasureError(f"input power {pin:.4g} W is not positive")
+
+    # Peak error, with the loop's own delay at the envelope frequency taken out
+    delay = tone_delay(time, columns["vout"], columns["source"], need(params, "fenv", "params"))
+    aligned = aligned_error(time, columns["vout"], wave["time"], wave["source"], 3, delay)
+    intended = [v - e for v, e in zip(columns["vout"], aligned)]
+    peak = max(range(len(aligned)), key=lambda index: abs(aligned[index]))
     return {"efficiency_pct": 100 * mean(time, power_out) / pin,
             "track_mv": 1000 * rms(time, error),
+            "track_delay_ns": 1e9 * delay,
+            "track_peak_mv": 1000 * abs(aligned[peak]),
+            "track_peak_signed_mv": 1000 * aligned[peak],
+            "track_peak_level_v": intended[peak],
+            "track_handover_mv": 1000 * band_rms(time, aligned, intended, HANDOVER_BAND_V),
             "amp_mean_ma": 1000 * mean(time, amplifier),
             "amp_rms_ma": 1000 * rms(time, amplifier),
             "lx_min_v": min(columns["lx"]), "lx_max_v": max(columns["lx"]),

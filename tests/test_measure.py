@@ -362,7 +362,7 @@ def test_eff_bench_known_answer(tmp_path):
     columns = {"time": time, "v(vout)": vout, "v(source)": source, "idd": idd,
                "iddd": [0.0] * len(time), "coil": load, "lx": [-0.8 + 4 * (t > 5e-6) for t in time]}
     write_run(tmp_path, columns, {"tpre": 1.5e-6, "tend": 11.5e-6, "vdd": 3.3, "vddd": 1.2,
-                                  "rload": 25})
+                                  "rload": 25, "fenv": 1e5})
     figures = measure.bench_eff(tmp_path)
     assert figures["efficiency_pct"] == pytest.approx(70, rel=1e-3)
     assert figures["track_mv"] == pytest.approx(10, rel=1e-3)
@@ -370,6 +370,59 @@ def test_eff_bench_known_answer(tmp_path):
     assert figures["lx_min_v"] == -0.8
     assert figures["lx_max_v"] == pytest.approx(3.2)
     assert figures["lx_above_vdd_v"] == pytest.approx(-0.1)
+
+
+def tracking_run(folder, delay, glitches):
+    """An eff run whose vout follows 3 x source one delay late, plus square glitches."""
+    time = grid(0, 11.5e-6, 1e-9)
+    envelope = [(2.8 + 1.8 * math.sin(2 * math.pi * 1e5 * (t - 1.5e-6))) / 6 for t in time]
+    vout = [(2.8 + 1.8 * math.sin(2 * math.pi * 1e5 * (t - delay - 1.5e-6))) / 2 for t in time]
+    for start, size in glitches:
+        vout = [v + size * (start <= t < start + 5e-9) for t, v in zip(time, vout)]
+    load = [v / 25 for v in vout]
+    columns = {"time": time, "v(vout)": vout, "v(source)": envelope,
+               "idd": [i * v / 3.3 / 0.7 for i, v in zip(load, vout)],
+               "iddd": [0.0] * len(time), "coil": load, "lx": [0.0] * len(time)}
+    write_run(folder, columns, {"tpre": 1.5e-6, "tend": 11.5e-6, "vdd": 3.3, "vddd": 1.2,
+                                "rload": 25, "fenv": 1e5})
+    return measure.bench_eff(folder)
+
+
+def test_eff_peak_error_after_the_loop_delay(tmp_path):
+    # The output level falls through 1.2 V near 6.86 us; the glitch sits there
+    figures = tracking_run(tmp_path, 12e-9, [(6.85e-6, -0.1)])
+    assert figures["track_delay_ns"] == pytest.approx(12, abs=0.3)
+    assert figures["track_peak_mv"] == pytest.approx(100, rel=0.05)
+    assert figures["track_peak_signed_mv"] == pytest.approx(-100, rel=0.05)
+    assert figures["track_peak_level_v"] == pytest.approx(1.2, abs=0.01)
+    # The unaligned rms holds the delay's own 4.8 mV and the glitch's 2.2 mV
+    assert figures["track_mv"] == pytest.approx(math.hypot(4.80, 2.24), rel=0.03)
+
+
+def test_eff_peak_error_takes_the_larger_sign_either_way(tmp_path):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    larger_down = tracking_run(first, 10e-9, [(3.0e-6, 0.04), (8.0e-6, -0.06)])
+    larger_up = tracking_run(second, 10e-9, [(3.0e-6, -0.04), (8.0e-6, 0.06)])
+    assert larger_down["track_peak_signed_mv"] == pytest.approx(-60, rel=0.02)
+    assert larger_up["track_peak_signed_mv"] == pytest.approx(60, rel=0.02)
+
+
+def test_eff_handover_band_rms(tmp_path):
+    # Only the glitch inside the 1.05 to 1.35 V band counts there
+    figures = tracking_run(tmp_path, 10e-9, [(2.0e-6, 0.2)])
+    assert figures["track_peak_mv"] == pytest.approx(200, rel=0.02)
+    assert figures["track_handover_mv"] < 5
+
+
+def test_eff_needs_the_envelope_frequency(tmp_path):
+    tracking_run(tmp_path, 10e-9, [])
+    (tmp_path / measure.PARAM_FILE).write_text("tpre 1.5e-6\ntend 11.5e-6\nvdd 3.3\nvddd 1.2\n"
+                                                "rload 25\n")
+    with pytest.raises(measure.MeasureError, match="fenv"):
+        measure.bench_eff(tmp_path)
 
 
 def test_ripple_bench_known_answer(tmp_path):
