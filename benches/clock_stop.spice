@@ -37,11 +37,14 @@ xload vout 0 board_load
 .csparam tend={tend}
 .csparam vdd_bench={vdd}
 .options method=gear reltol=1e-4
-.save v(lx) v(clk) v(die_pvdd) v(die_pgnd) v(xdut.xcore.xloop.xclassd.gate_high) v(xdut.xcore.xloop.xclassd.gate_low)
+.save v(clk) v(die_pvdd) v(die_pgnd) v(xdut.xcore.xloop.xclassd.gate_high) v(xdut.xcore.xloop.xclassd.gate_low)
 .save @n.xdut.xcore.xloop.xclassd.xmph.nsg13_hv_pmos[ids] @n.xdut.xcore.xloop.xclassd.xmnl.nsg13_hv_nmos[ids]
-.tran 0.5n {tend} uic
+.tran 2n {tend} uic
 
 .control
+* The bridges and the co-simulated sequencer make ngspice cut trtol from 7 to 1 for the whole
+* circuit, which doubles the steps. Its default of 7 is restored here.
+set xtrtol=7
 run
 let switch_current = abs(@n.xdut.xcore.xloop.xclassd.xmph.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xloop.xclassd.xmnl.nsg13_hv_nmos[ids])
 meas tran running max switch_current from=3.8u to=$&toff

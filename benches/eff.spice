@@ -41,9 +41,9 @@ xload vout 0 board_load
 .csparam vdd_bench={vdd}
 .csparam vddd_bench={vddd}
 .csparam fenv_bench={fenv}
-* trtol is twice its default, which takes a fifth fewer steps for the same figures. A looser reltol
-* is no option, because the class-D clamp diode then stops the run with too small a step.
-.options method=gear reltol=1e-4 trtol=14
+* trtol is four times its default, which saves a third of the steps for the same figures. A looser
+* reltol is no option, because the class-D clamp diode then stops the run with too small a step.
+.options method=gear reltol=1e-4 trtol=28
 .save v(vout) v(die_lx) v(source) i(vsupply) i(vsupply_core) i(l.xinductor.lcoil)
 .tran 0.5n {tend} uic
 

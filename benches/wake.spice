@@ -3,7 +3,9 @@ Kadrail wake-up from enable to 1.5 V with the sequencer on the 10 MHz clock
 .include $ROOT/spice/kr_core.spice
 .include $ROOT/spice/kadrail.spice
 
-.param vset=1.5 ten=0.3u tend=6.3u
+* The sequencer raises en_classd on the clock at 3.55 us and the first class-D edge follows within
+* a few ns, so the record ends 1.7 us after that edge, where the measurement needs 1.5 us.
+.param vset=1.5 ten=0.3u tend=5.3u
 
 * SUPPLIES AND CLOCK
 * The supplies ramp up from zero over 100 ns (uic), with en low.
