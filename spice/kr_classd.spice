@@ -1,19 +1,19 @@
-.subckt kr_classd vdd vss pvdd pgnd en enb pwm lx
+.subckt kr_classd vdd vss pvdd pgnd en enb pwm lx vout
 
 * INPUT GATES
 * high_request is low while pwm is high and the stage is enabled
 xmxn1 high_request pwm xmid vss sg13_hv_nmos w=8u l=0.45u ; drives 60 fF of NOR input
-xmxn2 xmid en vss vss sg13_hv_nmos w=8u l=0.45u
+xmxn2 xmid en_q vss vss sg13_hv_nmos w=8u l=0.45u
 xmxp1 high_request pwm vdd vdd sg13_hv_pmos w=8u l=0.45u
-xmxp2 high_request en vdd vdd sg13_hv_pmos w=8u l=0.45u
-xmxh xmid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
+xmxp2 high_request en_q vdd vdd sg13_hv_pmos w=8u l=0.45u
+xmxh xmid en_q vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 * low_request is high while pwm is low and the stage is enabled
 xmyp1 ymid pwm vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 ; stacked pair drives 40 fF of NAND input
-xmyp2 low_request enb ymid vdd sg13_hv_pmos w=16u l=0.45u ng=2
+xmyp2 low_request enb_q ymid vdd sg13_hv_pmos w=16u l=0.45u ng=2
 xmyn1 low_request pwm vss vss sg13_hv_nmos w=4u l=0.45u
-xmyn2 low_request enb vss vss sg13_hv_nmos w=4u l=0.45u
-xmyh ymid en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
+xmyn2 low_request enb_q vss vss sg13_hv_nmos w=4u l=0.45u
+xmyh ymid en_q vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 * HIGH-SIDE CHAIN
 * The NOR waits for gate_low to fall below its trip point, so MPH turns on only after MNL is off.
@@ -22,7 +22,7 @@ xmap1 amid high_request pvdd pvdd sg13_hv_pmos w=4u l=0.45u ; weak stack, sets t
 xmap2 high1 gate_low amid pvdd sg13_hv_pmos w=4u l=0.45u
 xman1 high1 high_request pgnd pgnd sg13_hv_nmos w=10u l=0.45u
 xman2 high1 gate_low pgnd pgnd sg13_hv_nmos w=10u l=0.45u
-xmah amid enb pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ; holds the stack node when disabled
+xmah amid enb_q pgnd pgnd sg13_hv_nmos w=0.5u l=0.45u ; holds the stack node when disabled
 
 xmbp high2 high1 pvdd pvdd sg13_hv_pmos w=70u l=0.45u ng=7 ; 180 fF input, FO4
 xmbn high2 high1 pgnd pgnd sg13_hv_nmos w=35u l=0.45u ng=4
@@ -91,6 +91,46 @@ xmnl lx gate_low pgnd pgnd sg13_hv_nmos w=2800u l=0.45u ng=280 ; 0.69 Ohm at ss_
 * in every dead time and after en falls.
 xclamp pgnd lx pgnd schottky_nbl1 Nx=10 Ny=10 m=6 ; 120 mA at -0.65 V, 1.2 pF on lx
 
+* COIL DAMPING
+* With both power switches off, lx floats and the coil rings with about 15 pF on lx at 26 to 29 MHz
+* with a Q of a few hundred. While the stage is off a transmission gate joins lx to vout through
+* xdamp_coil, about 400 Ohm in all, near sqrt(L/C) of that tank, which leaves it a Q near 1. lx and
+* vout both sit anywhere from 0 to 2.4 V with the stage off, so the NMOS carries the low part of that
+* range and the PMOS the high part at vdd 3.0 V, ss. The bulks go where the power switches' go (pgnd,
+* pvdd). No path of the switch touches a supply, so it draws nothing in power-down.
+* The resistor sits on the lx side. While the stage runs, lx spends each dead time at -0.6 to -0.7 V,
+* where an NMOS with its gate at ground and its source on lx conducted from vout: up to 0.3 mA in the
+* whole-circuit ripple run (tt), and a 16 mV dip on the load after each falling edge in
+* kr_classd_enfall (tt, 147 mA, lx at -0.69 V). Behind the resistor the channel's own current lifts
+* its source and starves it (that dip is then 2 mV); damp_mid follows lx through the resistor, and
+* the junctions of both devices on damp_mid forward only through it.
+* On: damp_n is a NOR of en, hold and gate_low, so the switch turns on only once en is low, MPH is
+* held off and MNL's gate is low. Turned on at once with en it carried 4 mA from lx at vdd into vout
+* while MPH was still on, a 60 mV step on the load in the same bench.
+* Off: en alone turns the NMOS off, damp_p turns the PMOS off, and both chains are enabled (en_q,
+* enb_q) only when en is high and damp_p has reached its rail, through a NAND with a weak pull-down.
+* MPH and MNL therefore turn on only after the switch is off, whatever the level shifter's edges.
+* Disabling stays immediate: en falling raises enb_q at once. enb is no longer used inside, and the
+* pwm path is unchanged.
+xmsap1 damp_n en sap1 pvdd sg13_hv_pmos w=8u l=0.45u ; three in series, damp_n rises after en falls
+xmsap2 sap1 hold sap2 pvdd sg13_hv_pmos w=8u l=0.45u ; no race there, so slow is fine
+xmsap3 sap2 gate_low pvdd pvdd sg13_hv_pmos w=8u l=0.45u
+xmsan1 damp_n en pgnd pgnd sg13_hv_nmos w=8u l=0.45u ; 0.15 pF of NMOS gate and xmsbp/xmsbn at the en rise
+xmsan2 damp_n hold pgnd pgnd sg13_hv_nmos w=1u l=0.45u ; keeps the switch off while MPH is not held off
+xmsan3 damp_n gate_low pgnd pgnd sg13_hv_nmos w=1u l=0.45u ; keeps the switch off while MNL's gate is up
+xmsbp damp_p damp_n pvdd pvdd sg13_hv_pmos w=32u l=0.45u ng=4 ; 0.3 pF of PMOS gate
+xmsbn damp_p damp_n pgnd pgnd sg13_hv_nmos w=8u l=0.45u ; turns the PMOS on, no race there
+xmscp1 enb_q en vdd vdd sg13_hv_pmos w=8u l=0.45u ; disables the chains at once when en falls
+xmscp2 enb_q damp_p vdd vdd sg13_hv_pmos w=8u l=0.45u
+xmscn1 enb_q damp_p scn vss sg13_hv_nmos w=1u l=0.45u ; weak stack, enables the chains only after damp_p
+xmscn2 scn en vss vss sg13_hv_nmos w=1u l=0.45u
+xmsch scn en vdd vdd sg13_hv_pmos w=0.5u l=0.45u ; holds the stack node when disabled
+xmsdp en_q enb_q vdd vdd sg13_hv_pmos w=16u l=0.45u ng=2 ; 20 fF of input gates, as en drove
+xmsdn en_q enb_q vss vss sg13_hv_nmos w=8u l=0.45u
+xdamp_coil lx damp_mid pgnd rppd w=8u l=11u ; 366 Ohm at tt, 405 at wcs; 8 um wide for 7 mA at en fall
+xmtn damp_mid damp_n vout pgnd sg13_hv_nmos w=100u l=0.45u ng=10 ; with xmtp under 70 Ohm from 0 to 2.5 V at ss
+xmtp damp_mid damp_p vout pvdd sg13_hv_pmos w=200u l=0.45u ng=20 ; carries the top of the range
+
 * DECOUPLING
 * Damped by a series resistor near sqrt(L/C) of the 1 nH loop through the pvdd and pgnd bond wires
 xdecap pvdd decap_mid cap_cmim w=72u l=72u m=64 ; 500 pF in 7.8 pF units, 0.33 mm2
@@ -101,5 +141,6 @@ cwire_pwm pwm vss 50f ; estimate, 300 um from kr_comp
 cwire_high gate_high pgnd 0.3p ; estimate, gate bus along the MPH array
 cwire_low gate_low pgnd 0.2p ; estimate, gate bus along the MNL array
 cwire_lx lx pgnd 1p ; estimate, lx bus from both arrays and the clamp to the pads
+cwire_vout vout vss 0.1p ; estimate, 300 um from the damping switch by the lx pads to the vout bus
 
 .ends kr_classd

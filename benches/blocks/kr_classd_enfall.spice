@@ -1,4 +1,4 @@
-* kr_classd lx excursion when en falls with full coil current, and power-down hold with pwm still toggling
+* kr_classd lx excursion when en falls with full coil current, power-down hold with pwm still toggling, and the coil damping switch when en rises again
 .include corner.spice
 .include $ROOT/spice/kr_classd.spice
 .include $ROOT/benches/board.spice
@@ -21,8 +21,9 @@ xvout vout die_vout board_bondpair
 
 * ENABLES
 * Level-shifter output stand-in. en falls at 80 ns, late in a high phase, where the coil carries
-* its largest current.
-ven_source en_source 0 pwl(0 {vdd} 80n {vdd} 81n 0)
+* its largest current. It rises again at 430 ns with pwm low, so MNL, whose chain is the faster,
+* turns on first, for the coil damping switch's turn-off.
+ven_source en_source 0 pwl(0 {vdd} 80n {vdd} 81n 0 430n 0 431n {vdd})
 ren en_source en_drive 50
 xmenn enb en_drive die_gnd die_gnd sg13_hv_nmos w=4u l=0.45u
 xmenp enb en_drive die_vdd die_vdd sg13_hv_pmos w=8u l=0.45u
@@ -30,10 +31,11 @@ xmebn en enb die_gnd die_gnd sg13_hv_nmos w=4u l=0.45u
 xmebp en enb die_vdd die_vdd sg13_hv_pmos w=8u l=0.45u
 
 * PWM SOURCE
-* High 10 to 40 ns and from 55 ns, then toggling every 40 ns after 100 ns while the stage is off
+* High 10 to 40 ns and from 55 ns, then toggling every 40 ns after 100 ns while the stage is off,
+* and low from 421 ns
 vpulse pulse 0 pwl(0 0 10n 0 11n {vdd} 40n {vdd} 41n 0 55n 0 56n {vdd}
 + 100n {vdd} 101n 0 140n 0 141n {vdd} 180n {vdd} 181n 0 220n 0 221n {vdd} 260n {vdd} 261n 0
-+ 300n 0 301n {vdd} 340n {vdd} 341n 0 380n 0 381n {vdd})
++ 300n 0 301n {vdd} 340n {vdd} 341n 0 380n 0 381n {vdd} 420n {vdd} 421n 0)
 rpulse pulse drive 50
 xmin pwm_inverse drive die_gnd die_gnd sg13_hv_nmos w=2u l=0.45u
 xmip pwm_inverse drive die_vdd die_vdd sg13_hv_pmos w=4u l=0.45u
@@ -41,7 +43,7 @@ xmon pwm pwm_inverse die_gnd die_gnd sg13_hv_nmos w=4u l=0.45u
 xmop pwm pwm_inverse die_vdd die_vdd sg13_hv_pmos w=8u l=0.45u
 
 * DEVICE UNDER TEST
-xstage die_vdd die_gnd die_pvdd die_pgnd en enb pwm lx kr_classd
+xstage die_vdd die_gnd die_pvdd die_pgnd en enb pwm lx die_vout kr_classd
 
 * COIL AND LOAD
 vcoil lx_pin lx_board 0
@@ -60,12 +62,13 @@ camp die_vout die_gnd 5p ; output devices and wiring
 * No uic. The operating point of this deck, with pwm low and the amplifier at vstart, sets every
 * bond-wire current, the coil current and every capacitor voltage.
 
-.tran 0.02n 420n
+.tran 0.02n 450n
 .save v(die_vdd) v(die_gnd) v(pwm) v(en) v(lx) v(vout) v(die_pvdd) v(die_pgnd) i(vcoil)
 .save v(xstage.gate_high) v(xstage.gate_low) v(xstage.xmid) v(xstage.ymid) v(xstage.amid) v(xstage.emid)
 .save v(xstage.rmid) v(xstage.high_request) v(xstage.low_request) v(xstage.high1) v(xstage.high2)
 .save v(xstage.high3) v(xstage.sense) v(xstage.high_off) v(xstage.hold) v(xstage.low1) v(xstage.low2)
-.save v(xstage.low3) v(xstage.held)
+.save v(xstage.low3) v(xstage.held) v(xstage.damp_n) v(xstage.damp_p) v(xstage.en_q) v(xstage.enb_q)
+.save v(xstage.scn) v(xstage.sap1) v(xstage.sap2) v(xstage.damp_mid)
 
 .control
 run
@@ -189,13 +192,13 @@ echo "pd_gate_low_rise_mv = $&value"
 * Every internal node sits on a rail of its own domain, with pwm low (350 to 378 ns) and high
 * (385 to 418 ns). worst is the largest distance of any node from its nearer rail.
 let worst = 0*time
-foreach node xmid ymid high_request low_request
+foreach node xmid ymid high_request low_request en_q enb_q scn
   let below = abs(v(xstage.$node)-v(die_gnd))
   let above = abs(v(die_vdd)-v(xstage.$node))
   let gap = (below+above-abs(below-above))/2
   let worst = (worst+gap+abs(worst-gap))/2
 end
-foreach node amid emid rmid high1 high2 high3 sense high_off hold held low1 low2 low3 gate_high gate_low
+foreach node amid emid rmid high1 high2 high3 sense high_off hold held low1 low2 low3 gate_high gate_low damp_n damp_p sap1 sap2
   let below = abs(v(xstage.$node)-v(die_pgnd))
   let above = abs(v(die_pvdd)-v(xstage.$node))
   let gap = (below+above-abs(below-above))/2
@@ -207,6 +210,39 @@ let value = worst_pwm_low*1e3
 echo "pd_node_error_low_mv = $&value"
 let value = worst_pwm_high*1e3
 echo "pd_node_error_high_mv = $&value"
+
+* COIL DAMPING SWITCH AT THE EN RISE
+* The switch is off once its NMOS gate is below 10% and its PMOS gate above 90% of vdd. MNL first
+* conducts when its gate passes 0.3 V. damp_lead_ns is the time between the two and must be positive.
+let en_on = -1
+let damp_n_off = -1
+let damp_p_off = -1
+let mnl_on = -1
+meas tran en_on when v(en)=half rise=1 from=425n
+meas tran damp_n_off when v(xstage.damp_n)=low10 fall=1 from=425n
+meas tran damp_p_off when v(xstage.damp_p)=high90 rise=1 from=425n
+meas tran mnl_on when v(xstage.gate_low)=0.3 rise=1 from=425n
+let times = vector(4)
+let times[0] = en_on
+let times[1] = damp_n_off
+let times[2] = damp_p_off
+let times[3] = mnl_on
+if vecmin(times) < 0
+  echo "error: an edge at the en rise was not found"
+  let failed = 1
+end
+let damp_off = damp_n_off
+if damp_p_off > damp_off
+  let damp_off = damp_p_off
+end
+let value = (damp_off-en_on)*1e9
+echo "damp_off_ns = $&value"
+let value = (mnl_on-damp_off)*1e9
+echo "damp_lead_ns = $&value"
+if mnl_on < damp_off
+  echo "error: MNL conducts before the damping switch is off"
+  let failed = 1
+end
 if failed > 0
   quit 1
 end

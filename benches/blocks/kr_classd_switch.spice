@@ -7,8 +7,9 @@
 .param load=60m
 * Duty that holds the inductor current near 30 to 80 mA, allowing 1.4 Ohm of path resistance
 .param duty={(1.5+load*1.4)/vdd}
-* Amplifier level in the starting operating point, so the low-side path carries about 40 mA
-.param vstart={-0.043*1.6}
+* Amplifier level in the starting operating point, so the low-side path (1.45 Ohm with the
+* amplifier stand-in) carries about 40 mA
+.param vstart={-0.043*1.45}
 
 * BOARD SUPPLIES
 vsupply vdd 0 {vdd}
@@ -45,10 +46,10 @@ xmon pwm pwm_inverse die_gnd die_gnd sg13_hv_nmos w=4u l=0.45u
 xmop pwm pwm_inverse die_vdd die_vdd sg13_hv_pmos w=8u l=0.45u
 
 * DEVICES UNDER TEST
-xloaded die_vdd die_gnd die_pvdd die_pgnd en enb pwm lx kr_classd
+xloaded die_vdd die_gnd die_pvdd die_pgnd en enb pwm lx die_vout kr_classd
 * Same stage with lx open, for the switching energy of drivers and lx capacitance alone. Its input
 * gates share the die vdd, so only their pvdd share is counted.
-xidle die_vdd die_gnd die_pvdd_idle die_pgnd_idle en enb pwm lx_idle kr_classd
+xidle die_vdd die_gnd die_pvdd_idle die_pgnd_idle en enb pwm lx_idle die_vout kr_classd
 
 * COIL AND LOAD
 vcoil lx_pin lx_board 0
@@ -56,11 +57,16 @@ xcoil lx_board vout board_inductor
 xload vout 0 board_load
 
 * AMPLIFIER
-* Holds the output at 1.5 V and, above its loop crossover, looks like the 20 nH of the ripple budget.
+* Holds the die vout at 1.5 V, on the die side of the vout bond pair as in the whole circuit, with
+* the drawn amplifier's impedance on the scale of the switching period, 7 nH and 0.15 Ohm (D7).
+* This bench therefore shows the stage's own share of each edge's excursion. In the whole-circuit
+* ripple run at tt the rising-edge excursion is set by the drawn amplifier instead: its output
+* current keeps its pre-edge ramp for about 2 ns after lx rises, and with the winding capacitance
+* taken out that excursion grows from 22 to 45 mV. No passive stand-in reproduces that lag.
 * It starts at vstart and steps to 1.5 V at 1 ns.
 vamp amp_source 0 pwl(0 {vstart} 1n {vstart} 2n 1.5)
-lamp amp_source amp_mid 20n
-ramp amp_mid die_vout 0.3
+lamp amp_source amp_mid 7n
+ramp amp_mid die_vout 0.15
 camp die_vout die_gnd 5p ; output devices and wiring
 
 * START
@@ -140,23 +146,20 @@ let value = (fall10-fall90)*1e9
 echo "lx_fall_ns = $&value"
 
 * LOAD SPIKES
-* Overshoot of the 25 Ohm node past the level it settles at 6 to 12 ns after each lx edge, upward
-* for the rising edge and downward for the falling one. The L_eq step of the amplifier stand-in
-* moves that level by about 30 mV at each edge.
-let start = lx_rise-3e-9
-let stop = lx_rise+4e-9
-let settle = lx_rise+6e-9
-let settled = lx_rise+12e-9
-meas tran load_top max v(vout) from=$&start to=$&stop
-meas tran load_level avg v(vout) from=$&settle to=$&settled
+* Peak of the 25 Ohm node from each lx edge's 10% (rising) or 90% (falling) crossing to 1 ns after
+* its far crossing, against the node's mean over the 1 ns before the edge starts: upward for the
+* rising edge and downward for the falling one. The whole-circuit ripple run is read the same way
+* (spike at each rising lx edge against vout just before it), so the two agree.
+let start = rise10-1e-9
+meas tran load_level avg v(vout) from=$&start to=$&rise10
+let stop = rise90+1e-9
+meas tran load_top max v(vout) from=$&rise10 to=$&stop
 let value = (load_top-load_level)*1e3
 echo "spike_rise_mv = $&value"
-let start = lx_fall-3e-9
-let stop = lx_fall+4e-9
-let settle = lx_fall+6e-9
-let settled = lx_fall+12e-9
-meas tran load_bottom min v(vout) from=$&start to=$&stop
-meas tran load_level avg v(vout) from=$&settle to=$&settled
+let start = fall90-1e-9
+meas tran load_level avg v(vout) from=$&start to=$&fall90
+let stop = fall10+1e-9
+meas tran load_bottom min v(vout) from=$&fall90 to=$&stop
 let value = (load_bottom-load_level)*1e3
 echo "spike_fall_mv = $&value"
 
