@@ -344,7 +344,10 @@ kr_amp's layout key on commit addaa91).
      - Misses ripple_peak, record wrong
      - The pending reasons of ripple_peak and wake_up give the parts. Fifth cut: MPH's turn-on
        slowed to 5 to 6 ns.
-     - Row ripple_peak, both signs (open, fifth cut).
+     - Row ripple_peak, both signs (open, fifth cut). The run of D7 found the rising excursion in
+       the whole circuit set by the amplifier's lag rather than by the winding capacitance (44.6
+       mV at tt with the winding capacitance taken out), so the slower MPH turn-on is weighed
+       against D2's fix in the fifth cut.
    * - D5
      - The fourth cut's 2.5 uA hand-over switch drivers take about 0.4 us, so extracted its
        start-up hand-over ran 0.24 us into the bandwidth record at tt (14.3 mV outside the tones).
@@ -359,7 +362,7 @@ kr_amp's layout key on commit addaa91).
      - Fifth cut (E3). ``eff`` now prints the peak tracking error with the loop delay at 100 kHz
        taken out, the delay, the output level at the peak and the rms error in the hand-over band.
      - Row tracking_peak (45 mV) at every corner (open, fifth cut). ``signoff sim`` of eff at
-       tt, extracted: PEAK_TT.
+       tt, extracted: +290 mV at a 1.24 V level, loop delay 9.7 ns, 24.3 mV rms in the hand-over band.
    * - D7
      - ``kr_classd_switch`` reported under 3.3 mV at the load at eight corners, while the whole
        circuit puts 10.5 to 20.9 mV there at each rising lx edge.
@@ -367,7 +370,13 @@ kr_amp's layout key on commit addaa91).
      - The testbench loads the stage as the whole circuit does: the coil with its winding
        capacitance, the vout bond pair, the 25 Ohm node, and an amplifier of about 7 nH and
        0.15 Ohm.
-     - D7_RESULT
+     - The rising excursion at the load could not be made to agree: with the 7 nH stand-in
+       the testbench read +6.5 mV at tt against +22.0 mV in the whole-circuit ripple run, read
+       the same way. The drawn amplifier's output current keeps its ramp for about 2 ns after
+       lx rises, and with the winding capacitance taken out of a copy of the ripple testbench the
+       excursion grew to 44.6 mV, so the amplifier's lag (D2) sets it, not the winding
+       capacitance. No passive stand-in fits both edges, so the testbench now prints no load
+       figure, and ripple_peak in the whole circuit judges the excursion.
    * - D8
      - With the class-D stage running at a DC output (tt) the amplifier's mean current is -5.75 mA
        at 0.5 V and +5.38 mA at 2.3 V, because the 12.7 ns loop delay meets slopes that differ
@@ -386,14 +395,22 @@ kr_amp's layout key on commit addaa91).
        29 MHz, Q of a few hundred. In the layout-key trial bw at three corners and zout and pm at
        1.5 V carried 2.0 to 4.3 mV rms outside their tones and gave no value.
      - Voids extracted bw, zout and pm
-     - D10_FIX
-     - D10_RESULT
+     - A transmission gate with about 400 Ohm of rppd joins lx to vout in kr_classd while the
+       stage is off. It turns on only once en is low, MPH is held off and MNL's gate is low, and
+       both driver chains are enabled only after it is off.
+     - ``bw``, ``zout`` and ``pm`` refuse a record with more than 2 mV outside its tones.
+       ``signoff sim``, extracted: bw 0.004 to 0.006 mV at the four corners, zout at most 0.75
+       mV and pm at most 0.007 mV (every set point and load at tt, 1.5 V at the other corners).
+       With the switch held off in a copy, bw at tt is refused again (2.30 mV). ``step`` at tt:
+       ringing 1.42 to 0 mV. ``kr_classd_enfall`` at tt: switch off 0.33 ns after en, MNL on
+       1.13 ns later.
    * - D11
      - In the same trial zout and pm at ss_hot, 2.3 V parked at 0.99 V, because the NMOS loop
        cannot carry the ramped 92 mA past its hand-over near 1.3 V at ss_hot (C8).
      - Misses zout and pm there
      - Fifth cut: the hand-over triggered from vin (E3).
-     - Rows zout and pm at ss_hot, 2.3 V, extracted (open, fifth cut). D11_RESULT
+     - Rows zout and pm at ss_hot, 2.3 V, extracted (open, fifth cut). ``signoff sim`` of zout and pm at ss_hot, 2.3 V, extracted: the output parks at 0.993 V and
+       both records are refused at their set point.
 
 Review of the fifth-cut plan
 ----------------------------

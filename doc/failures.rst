@@ -381,3 +381,27 @@ the board's pad and load subcircuits take vss as well. With that the die ground 
 the ripple testbench at tt on the extracted amplifier (``signoff sim`` of ripple), and the
 whole-circuit run takes about twice the CPU time, because the die ground is now a node of the
 solution.
+
+Coil ringing while the class-D stage is off
+-------------------------------------------
+
+With both power switches off, lx floated and the coil rang with about 15 pF on lx at 26 to 29 MHz,
+with a Q of a few hundred. On the drawn amplifier the start-up left 2.0 to 4.3 mV rms of this
+ringing in the bandwidth, impedance and margin records, which then gave no value. kr_classd now
+joins lx to vout through a transmission gate and about 400 Ohm of rppd while the stage is off.
+Two first versions of that switch failed in ``kr_classd_enfall`` at tt:
+
+- Turned on at once with en falling, it carried 4 mA from lx, still at vdd, into vout while MPH was
+  still on, a 60 mV step on the load. It now turns on only once MPH is held off and MNL's gate is
+  low.
+- With the NMOS's source on lx, it conducted from vout in every dead time (lx at -0.69 V), a 16 mV
+  dip on the load. The resistor now sits on the lx side, which starves that channel (2 mV).
+
+Class-D block load figure against the whole circuit
+---------------------------------------------------
+
+``kr_classd_switch`` read under 3.3 mV at the load where the whole circuit has about 22 mV at each
+rising lx edge. Loaded as the whole circuit loads it (coil with its winding capacitance, the vout
+bond pair, and 7 nH with 0.15 Ohm for the amplifier) it read 6.5 mV at tt, still 70% low. The whole
+circuit's excursion comes from the drawn amplifier's lag after the edge, which no passive stand-in
+gives, so the testbench no longer prints a load figure.

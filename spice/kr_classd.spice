@@ -1,4 +1,4 @@
-.subckt kr_classd vdd vss pvdd pgnd en enb pwm lx vout
+.subckt kr_classd vdd vss pvdd pgnd en pwm lx vout
 
 * INPUT GATES
 * high_request is low while pwm is high and the stage is enabled
@@ -92,26 +92,13 @@ xmnl lx gate_low pgnd pgnd sg13_hv_nmos w=2800u l=0.45u ng=280 ; 0.69 Ohm at ss_
 xclamp pgnd lx pgnd schottky_nbl1 Nx=10 Ny=10 m=6 ; 120 mA at -0.65 V, 1.2 pF on lx
 
 * COIL DAMPING
-* With both power switches off, lx floats and the coil rings with about 15 pF on lx at 26 to 29 MHz
-* with a Q of a few hundred. While the stage is off a transmission gate joins lx to vout through
-* xdamp_coil, about 400 Ohm in all, near sqrt(L/C) of that tank, which leaves it a Q near 1. lx and
-* vout both sit anywhere from 0 to 2.4 V with the stage off, so the NMOS carries the low part of that
-* range and the PMOS the high part at vdd 3.0 V, ss. The bulks go where the power switches' go (pgnd,
-* pvdd). No path of the switch touches a supply, so it draws nothing in power-down.
-* The resistor sits on the lx side. While the stage runs, lx spends each dead time at -0.6 to -0.7 V,
-* where an NMOS with its gate at ground and its source on lx conducted from vout: up to 0.3 mA in the
-* whole-circuit ripple run (tt), and a 16 mV dip on the load after each falling edge in
-* kr_classd_enfall (tt, 147 mA, lx at -0.69 V). Behind the resistor the channel's own current lifts
-* its source and starves it (that dip is then 2 mV); damp_mid follows lx through the resistor, and
-* the junctions of both devices on damp_mid forward only through it.
-* On: damp_n is a NOR of en, hold and gate_low, so the switch turns on only once en is low, MPH is
-* held off and MNL's gate is low. Turned on at once with en it carried 4 mA from lx at vdd into vout
-* while MPH was still on, a 60 mV step on the load in the same bench.
-* Off: en alone turns the NMOS off, damp_p turns the PMOS off, and both chains are enabled (en_q,
-* enb_q) only when en is high and damp_p has reached its rail, through a NAND with a weak pull-down.
-* MPH and MNL therefore turn on only after the switch is off, whatever the level shifter's edges.
-* Disabling stays immediate: en falling raises enb_q at once. enb is no longer used inside, and the
-* pwm path is unchanged.
+* With both power switches off, lx floats and the coil rings with about 15 pF at 26 to 29 MHz. While
+* the stage is off a transmission gate joins lx to vout through about 400 Ohm, near sqrt(L/C) of that
+* tank. The resistor sits on the lx side, so an NMOS source on lx cannot conduct from vout while lx
+* sits at -0.7 V in each dead time.
+* The switch turns on only once en is low, MPH is held off and MNL's gate is low, because turned on
+* with en it carried 4 mA from lx at vdd into vout. The chains are enabled (en_q, enb_q) only once
+* the switch is off, so MPH and MNL never conduct across it; disabling stays immediate.
 xmsap1 damp_n en sap1 pvdd sg13_hv_pmos w=8u l=0.45u ; three in series, damp_n rises after en falls
 xmsap2 sap1 hold sap2 pvdd sg13_hv_pmos w=8u l=0.45u ; no race there, so slow is fine
 xmsap3 sap2 gate_low pvdd pvdd sg13_hv_pmos w=8u l=0.45u

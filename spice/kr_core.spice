@@ -29,6 +29,6 @@ xdecap_vddd vddd decap_vddd_mid cap_cmim w=72u l=72u m=3       ; 23 pF, core sup
 xdamp_vddd decap_vddd_mid vss vss rppd w=30u l=0.5u            ; 6.6 Ohm
 
 * CLASS-D STAGE
-xclassd vdd vss pvdd pgnd classd_on classd_off pwm lx vout kr_classd
+xclassd vdd vss pvdd pgnd classd_on pwm lx vout kr_classd
 
 .ends kr_core_open

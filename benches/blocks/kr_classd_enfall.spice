@@ -43,7 +43,7 @@ xmon pwm pwm_inverse die_gnd die_gnd sg13_hv_nmos w=4u l=0.45u
 xmop pwm pwm_inverse die_vdd die_vdd sg13_hv_pmos w=8u l=0.45u
 
 * DEVICE UNDER TEST
-xstage die_vdd die_gnd die_pvdd die_pgnd en enb pwm lx die_vout kr_classd
+xstage die_vdd die_gnd die_pvdd die_pgnd en pwm lx die_vout kr_classd
 
 * COIL AND LOAD
 vcoil lx_pin lx_board 0

@@ -46,10 +46,10 @@ xmon pwm pwm_inverse die_gnd die_gnd sg13_hv_nmos w=4u l=0.45u
 xmop pwm pwm_inverse die_vdd die_vdd sg13_hv_pmos w=8u l=0.45u
 
 * DEVICES UNDER TEST
-xloaded die_vdd die_gnd die_pvdd die_pgnd en enb pwm lx die_vout kr_classd
+xloaded die_vdd die_gnd die_pvdd die_pgnd en pwm lx die_vout kr_classd
 * Same stage with lx open, for the switching energy of drivers and lx capacitance alone. Its input
 * gates share the die vdd, so only their pvdd share is counted.
-xidle die_vdd die_gnd die_pvdd_idle die_pgnd_idle en enb pwm lx_idle die_vout kr_classd
+xidle die_vdd die_gnd die_pvdd_idle die_pgnd_idle en pwm lx_idle die_vout kr_classd
 
 * COIL AND LOAD
 vcoil lx_pin lx_board 0
@@ -57,12 +57,9 @@ xcoil lx_board vout board_inductor
 xload vout 0 board_load
 
 * AMPLIFIER
-* Holds the die vout at 1.5 V, on the die side of the vout bond pair as in the whole circuit, with
-* the drawn amplifier's impedance on the scale of the switching period, 7 nH and 0.15 Ohm (D7).
-* This bench therefore shows the stage's own share of each edge's excursion. In the whole-circuit
-* ripple run at tt the rising-edge excursion is set by the drawn amplifier instead: its output
-* current keeps its pre-edge ramp for about 2 ns after lx rises, and with the winding capacitance
-* taken out that excursion grows from 22 to 45 mV. No passive stand-in reproduces that lag.
+* Holds the die vout at 1.5 V behind the vout bond pair, as 7 nH and 0.15 Ohm. No passive stand-in
+* gives the drawn amplifier's lag after each lx edge, which sets the excursion at the 25 Ohm node, so
+* this testbench prints no load figure; the whole-circuit ripple testbench judges it.
 * It starts at vstart and steps to 1.5 V at 1 ns.
 vamp amp_source 0 pwl(0 {vstart} 1n {vstart} 2n 1.5)
 lamp amp_source amp_mid 7n
@@ -144,51 +141,6 @@ let value = (rise90-rise10)*1e9
 echo "lx_rise_ns = $&value"
 let value = (fall10-fall90)*1e9
 echo "lx_fall_ns = $&value"
-
-* LOAD SPIKES
-* Peak of the 25 Ohm node from each lx edge's 10% (rising) or 90% (falling) crossing to 1 ns after
-* its far crossing, against the node's mean over the 1 ns before the edge starts: upward for the
-* rising edge and downward for the falling one. The whole-circuit ripple run is read the same way
-* (spike at each rising lx edge against vout just before it), so the two agree.
-let start = rise10-1e-9
-meas tran load_level avg v(vout) from=$&start to=$&rise10
-let stop = rise90+1e-9
-meas tran load_top max v(vout) from=$&rise10 to=$&stop
-let value = (load_top-load_level)*1e3
-echo "spike_rise_mv = $&value"
-let start = fall90-1e-9
-meas tran load_level avg v(vout) from=$&start to=$&fall90
-let stop = fall10+1e-9
-meas tran load_bottom min v(vout) from=$&fall90 to=$&stop
-let value = (load_bottom-load_level)*1e3
-echo "spike_fall_mv = $&value"
-
-* MNL's turn-on steps lx from the clamp to ground 4 to 9 ns after lx falls, past the window above.
-* Largest departure of the 25 Ohm node in the 3 ns after MNL's gate crosses 0.6 V, from its level
-* over the 1.4 ns before.
-let start = low_on-1.5e-9
-let stop = low_on-0.1e-9
-meas tran load_level avg v(vout) from=$&start to=$&stop
-let stop = low_on+3e-9
-meas tran load_top max v(vout) from=$&low_on to=$&stop
-meas tran load_bottom min v(vout) from=$&low_on to=$&stop
-let value = (load_top-load_level)*1e3
-if load_level-load_bottom > load_top-load_level
-  let value = (load_bottom-load_level)*1e3
-end
-echo "spike_low_on_mv = $&value"
-
-* Largest departure from the cycle mean, the block's share of the ripple peak
-let start = pwm_rise-2e-9
-let stop = start+100e-9
-meas tran load_mean avg v(vout) from=$&start to=$&stop
-meas tran load_top max v(vout) from=$&start to=$&stop
-meas tran load_bottom min v(vout) from=$&start to=$&stop
-let value = (load_top-load_mean)*1e3
-if load_mean-load_bottom > load_top-load_mean
-  let value = (load_mean-load_bottom)*1e3
-end
-echo "load_peak_mv = $&value"
 
 * ENERGY PER CYCLE
 let start = pwm_rise-2e-9

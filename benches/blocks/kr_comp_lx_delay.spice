@@ -27,7 +27,7 @@ vsense sense_out isense 0
 * The class-D stage has its own supply pins, which reach the bench supply through their bond
 * wires, and lx leaves through its own pair.
 xcomp vdd 0 en enb ib isense pwm kr_comp
-xdrive vdd 0 pvdd_die pgnd_die en enb pwm lx vout kr_classd
+xdrive vdd 0 pvdd_die pgnd_die en pwm lx vout kr_classd
 xpvdd vdd pvdd_die board_bondpair
 xpgnd 0 pgnd_die board_bondpair
 xlx lx_board lx board_bondpair

@@ -33,7 +33,7 @@ xcomp vdd_comp 0 en enb ib isense pwm kr_comp
 * The class-D stage is held off so that the slow ramp needs no inductor state. Its input gates
 * load pwm exactly as when it runs. Its own supply pins reach the bench supply through their
 * bond wires.
-xdrive vdd 0 pvdd_die pgnd_die en_low enb_high pwm lx out kr_classd
+xdrive vdd 0 pvdd_die pgnd_die en_low pwm lx out kr_classd
 xpvdd vdd pvdd_die board_bondpair
 xpgnd 0 pgnd_die board_bondpair
 rlx lx out 1

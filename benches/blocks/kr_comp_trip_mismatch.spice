@@ -39,7 +39,7 @@ vsense sense_out isense 0
 xcomp vdd_comp 0 en enb ib isense pwm comp_mismatch
 
 * LOAD
-xdrive vdd 0 pvdd_die pgnd_die en_low enb_high pwm lx out kr_classd
+xdrive vdd 0 pvdd_die pgnd_die en_low pwm lx out kr_classd
 xpvdd vdd pvdd_die board_bondpair
 xpgnd 0 pgnd_die board_bondpair
 rlx lx out 1
