@@ -1,13 +1,16 @@
 Design review
 =============
 
-The plan was reviewed three times by reading and by small runs: before any design work (R1 to
+The plan was reviewed five times by reading and by small runs: before any design work (R1 to
 R10, and S1 and S2 from a second pass), after the first cut (C1 to C17, from its netlists, benches
-and waveforms), and after the plan took in the first-cut findings (A1 to A5). Each finding is kept
+and waveforms), after the plan took in the first-cut findings (A1 to A5), after the first cut was
+drawn (D1 to D11), and on the plan of the fifth amplifier cut (E1 to E5). Each finding is kept
 below with its failing case, its severity, the fix and the run that covers it, with that run's
-result. Figures come from the schematic. A figure named "CI run" comes from the whole sign-off run
-of the commit named at the end of this page; a figure named after a block testbench comes from
-``scripts/ngrun`` on that testbench. A result marked open stands in ``signoff/pending``.
+result. Up to the drawn first cut's review, figures come from the schematic; from there on, every
+whole-circuit figure and every kr_amp block row comes from the extracted amplifier, and the other
+blocks stay schematics. A figure named "CI run" comes from the whole sign-off run of the commit
+named at the end of this page; a figure named after a block testbench comes from ``scripts/ngrun``
+on that testbench. A result marked open stands in ``signoff/pending``.
 
 Plan review
 -----------
@@ -482,7 +485,11 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
        design failures); now 1.91 ns at ff_cold and 1.50 to 4.14 ns for both dead times
        over the eight corners.
    * - ``kr_classd_enfall``
-     - lx between -0.75 V and 3.52 V with 132 to 167 mA in the coil at en fall.
+     - lx between -0.75 V and 3.52 V with 132 to 167 mA in the coil at en fall. With the coil
+       damping switch (D10), run again at the four crossings: the switch is off 0.26 to 0.37 ns
+       after en rises and 0.87 to 1.30 ns before MNL conducts, lx stays between -0.75 and 3.52 V,
+       and the load moves -35 mV (ff_cold) to +22 mV when the switch joins lx to vout after the
+       en fall; no row holds that step.
    * - ``kr_lshift_switch``, ``kr_lshift_nocore``
      - Delays 1.1 to 4.9 ns; outputs forced off 1.2 to 1.6 ns after vddd is lost.
    * - ``kr_bias_start``, ``kr_bias_loop``

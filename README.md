@@ -6,7 +6,9 @@ two-quadrant linear amplifier sets vout = 3 x vin (0.3 to 2.4 V into a 25 Ohm PA
 hysteretic class-D stage supplies the bulk of the load current through an off-chip 2.2 uH
 inductor. The comparator watches an N:1 replica of the amplifier's output current, so the
 amplifier carries only the ripple. A wake-up sequencer brings up the bias, then the amplifier,
-then the class-D stage, and shuts them down in reverse order.
+then the class-D stage, and shuts them down in reverse order. While the class-D stage is off, a switch of
+about 400 Ohm from lx to vout damps the coil, which would otherwise ring with the capacitance of
+the floating lx near 28 MHz.
 
 ```
                  1.2 V domain        |  vdd domain (3.0 to 3.6 V)
@@ -107,7 +109,8 @@ On a fresh machine with the kit in `$PDK_ROOT`:
 | command | what it does |
 |---|---|
 | `make burst` | the main job: builds the sequencer and runs the whole burst (enable, wake-up, envelope, shutdown) at the typical corner, printing the tracking error and the efficiency |
-| `make test` | what CI runs: the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | what CI runs: makes `build/venv` with pytest if it is missing, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `bash .ci/run` | CI's entry: installs the Debian packages that `make test` needs (make, python3-venv), checks the machine tools, then runs `make test` |
 | `make layout` | draws kr_amp into `build/gds/kr_amp.gds` with KLayout and the kit's PCells |
 | `make extract` | extracts the drawn kr_amp with Magic into `build/extracted_own/kr_amp.spice`, one device for each schematic device |
 | `scripts/ngrun DECK CORNER` | one block testbench from `benches/blocks/` at one corner, in a run folder of its own; it fails on a simulator error or when the deck prints no figure |
@@ -118,15 +121,17 @@ rows in `signoff/kadrail.toml`. Its last line is the verdict, and only SIGNOFF P
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. The
 project also needs ngspice with the XSPICE d_cosim model, Icarus Verilog, Yosys with read_slang,
 OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout, Magic and Netgen (for the drawn amplifier's
-checks) and Python 3 with pytest. `.ci/run` checks that
-the machine tools are there and installs pytest.
+checks) and Python 3 with its venv module. `make test` installs pytest from PyPI into
+`build/venv` on its first run.
 
 ## Bench conditions
 
 Every whole-circuit bench feeds the die through `board_package` in `benches/board.spice`: two bond
 wires of 1 nH and 50 mOhm on vdd, gnd, lx and vout and on the class-D stage's own pvdd and pgnd
 (joined to vdd and ground on the board only), one on vddd, vin, en, clk and rst_n, and 1 pF of
-pad capacitance on each signal pin. A 500 Ohm resistor across each bond wire stands for its losses
+pad capacitance on each signal pin. Every block names its ground port vss, because ngspice takes a
+node named gnd as its ground even inside a subcircuit, and the benches tie vss to the die ground,
+so the core's return current passes the ground bond wires. A 500 Ohm resistor across each bond wire stands for its losses
 at a few GHz. The 25 Ohm load, the inductor with its 0.5 pF winding capacitance and 3 pF on each
 pin, and the 1 kOhm envelope source sit on the board side. Enables that kr_seq drives on the die
 are driven through 2 kOhm with 0.2 ns edges. Each switching bench ramps the supplies from zero over
@@ -143,14 +148,13 @@ The schematics carry estimated wire loads, each marked "estimate" beside the cap
 
 | cell | nets | estimate |
 |---|---|---|
-| kr_classd | pwm, gate_high, gate_low, lx | 50 fF, 0.3 pF, 0.2 pF, 1 pF |
+| kr_classd | pwm, gate_high, gate_low, lx, vout | 50 fF, 0.3 pF, 0.2 pF, 1 pF, 0.1 pF |
 | kr_sense | isense | 50 fF |
 | kr_bias | ib_amp, ib_ampp, ib_sense, ib_comp, vref | 100, 100, 80, 80, 100 fF |
 | kr_lshift | out, outb | 0.1 pF each |
 
-kr_amp is drawn and carries none. The whole-circuit benches still simulate its schematic, so its
-wire capacitance is missing there until the extracted amplifier goes in (`signoff/pending`).
-kr_comp's only long net (pwm) is counted in kr_classd.
+kr_amp is drawn and carries none, because every bench simulates its extraction with the wiring
+capacitance of its layout. kr_comp's only long net (pwm) is counted in kr_classd.
 
 ## Layout of kr_amp
 
@@ -174,10 +178,9 @@ power-down testbenches probe. `scripts/extract_kr_amp.py` (`make extract`, part 
 runs Magic on the GDS with capacitance to substrate and between wires, merges the fingers back
 into the schematic's devices by their nets, under the schematic's names, and keeps the parasitic
 capacitors. It stops on a device it can't match one to one or whose size is off by more than 1%.
-`signoff/kr_amp.toml` simulates kr_amp from this netlist, and signoff's LVS and capacitance checks
-judge it against the schematic and against Magic's own extraction. The whole-circuit configuration
-does not give kr_amp its layout key yet (`signoff/pending`), so its rows still run on the
-schematic.
+Both configurations simulate kr_amp from this netlist (its layout key in `signoff/kadrail.toml`
+and `signoff/kr_amp.toml`), and signoff's LVS and capacitance checks judge it against the schematic
+and against Magic's own extraction.
 
 `signoff/kr_amp.toml` judges the drawn amplifier alone: zero DRC errors in the kit's KLayout
 deck, an LVS match of 108 devices and 17 ports, and the output impedance of the extracted netlist
