@@ -322,8 +322,8 @@ kr_amp's layout key on commit addaa91).
        current bypassed the ground bond wires and the die ground swung under 0.01 mV at 1.5 V.
      - Model fault, every whole-circuit figure had an ideal analog ground
      - Every ground port and device terminal is vss, tied to die_gnd by the benches.
-     - ``ripple`` prints die_gnd_swing_mv. ``signoff sim`` of ripple at tt, extracted: 6.2 mV
-       (was under 0.01 mV). Every whole-circuit row is run again in the CI run.
+     - ``ripple`` prints die_gnd_swing_mv. CI run, extracted: 3.9 to 6.8 mV at the four corners
+       (was under 0.01 mV). Every whole-circuit row was run again there; see the README.
    * - D2
      - At 1.5 V only g_ncs is in the serving MPSF loop, and MPCS follows through the 100 uA
        class-AB pair at about 26 mV/ns. Each ripple cycle dips -24.5 mV (tt) and -47.4 mV (ss_hot)
@@ -364,8 +364,10 @@ kr_amp's layout key on commit addaa91).
      - Output glitches up to 0.3 V
      - Fifth cut (E3). ``eff`` now prints the peak tracking error with the loop delay at 100 kHz
        taken out, the delay, the output level at the peak and the rms error in the hand-over band.
-     - Row tracking_peak (45 mV) at every corner (open, fifth cut). ``signoff sim`` of eff at
-       tt, extracted: +290 mV at a 1.24 V level, loop delay 9.7 ns, 24.3 mV rms in the hand-over band.
+     - Row tracking_peak (45 mV) at every corner (open, fifth cut). CI run, extracted: 281, 345,
+       361 and 143 mV at tt, ss_cold, ss_hot and ff_hot, each at a level of 1.22 to 1.41 V, with
+       a loop delay of 9.2 to 12.6 ns and 21.7 to 33.2 mV rms in the hand-over band. At tt the
+       output jumps +280 mV for about 3 ns while lx stays high.
    * - D7
      - ``kr_classd_switch`` reported under 3.3 mV at the load at eight corners, while the whole
        circuit puts 10.5 to 20.9 mV there at each rising lx edge.
@@ -401,9 +403,10 @@ kr_amp's layout key on commit addaa91).
      - A transmission gate with about 400 Ohm of rppd joins lx to vout in kr_classd while the
        stage is off. It turns on only once en is low, MPH is held off and MNL's gate is low, and
        both driver chains are enabled only after it is off.
-     - ``bw``, ``zout`` and ``pm`` refuse a record with more than 2 mV outside its tones.
-       ``signoff sim``, extracted: bw 0.004 to 0.006 mV at the four corners, zout at most 0.75
-       mV and pm at most 0.007 mV (every set point and load at tt, 1.5 V at the other corners).
+     - ``bw``, ``zout`` and ``pm`` refuse a record with more than 2 mV outside its tones. CI run,
+       extracted: no record at any corner, set point or load was refused for its residual (the
+       five refused are D11's set points). ``signoff sim`` before it: bw 0.004 to 0.006 mV at the
+       four corners, zout at most 0.75 mV and pm at most 0.007 mV.
        With the switch held off in a copy, bw at tt is refused again (2.30 mV). ``step`` at tt:
        ringing 1.42 to 0 mV. ``kr_classd_enfall`` at tt: switch off 0.33 ns after en, MNL on
        1.13 ns later.
@@ -412,8 +415,21 @@ kr_amp's layout key on commit addaa91).
        cannot carry the ramped 92 mA past its hand-over near 1.3 V at ss_hot (C8).
      - Misses zout and pm there
      - Fifth cut: the hand-over triggered from vin (E3).
-     - Rows zout and pm at ss_hot, 2.3 V, extracted (open, fifth cut). ``signoff sim`` of zout and pm at ss_hot, 2.3 V, extracted: the output parks at 0.993 V and
-       both records are refused at their set point.
+     - Rows zout and pm at 2.3 V, extracted (open, fifth cut). CI run: at 2.3 V the output parks
+       at 0.99 V at ss_hot and at 1.14 V at ss_cold (zout), and at ss_cold sourcing 20 mA at
+       2.20 V (zout) and 1.36 V (pm), so those five records are refused at their set point.
+
+Rows met on the schematic and missed extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the layout key, the CI run of commit db0070c missed handover_sw2_in_below_1v2 (1.224 and
+1.217 V at ss_cold and ss_hot) and the four hand-over threshold rows over mismatch, which the
+schematic met, and SW1 opened at 1.065 V at ss_hot against 1.207 V on the schematic. The
+testbench reads vout at the instant each switch's gate passes mid-swing. A rerun of the ss_hot case
+with its waveform saved shows vout at 1.335 V 50 ns before SW1 opens, 1.056 V at that instant and
+1.797 V 10 ns later, and 1.191 V 10 ns before SW2 closes against 1.217 V at it. The glitch of C10
+has therefore begun before the switch's own edge, and the rows read the glitch, while the dividers
+trip inside their bands. The rows stay open for the fifth cut, whose hand-over removes the glitch.
 
 Review of the fifth-cut plan
 ----------------------------
@@ -506,6 +522,7 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
        5 MHz 0.05 to 0.16 Ohm at 0.5, 1.5 and 2.3 V, output within 1.1% of its set point, and
        the hand-over switches in their expected states.
 
-The CI run named above is that of commit 502ceb1, whose row figures the runs of commits c82b08d
-and 3c3576d repeated to their printed digits, except where the comparator's replica bias (3c3576d)
-moved them: the README gives that run's table.
+Up to A5, the CI run named above is that of commit 502ceb1 on the schematic, whose row figures the
+runs of commits c82b08d and 3c3576d repeated to their printed digits, except where the comparator's
+replica bias (3c3576d) moved them. From D1 on, it is the CI run of commit db0070c, with kr_amp
+extracted in every whole-circuit bench, whose table the README gives.

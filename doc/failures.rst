@@ -378,9 +378,8 @@ node 0 inside a subcircuit too. The core's return current therefore never passed
 ground bond wires, and the die ground swung under 0.01 mV at 1.5 V while the class-D ground swung
 44 to 64 mV. Every ground port and device terminal is now vss, tied to die_gnd by the benches, and
 the board's pad and load subcircuits take vss as well. With that the die ground swings 6.2 mV in
-the ripple testbench at tt on the extracted amplifier (``signoff sim`` of ripple), and the
-whole-circuit run takes about twice the CPU time, because the die ground is now a node of the
-solution.
+the ripple testbench at tt on the extracted amplifier (``signoff sim`` of ripple). The die ground
+and the pads now ring near 5 GHz at every fast edge, which takes 28% more time steps in that run.
 
 Coil ringing while the class-D stage is off
 -------------------------------------------
@@ -405,3 +404,12 @@ rising lx edge. Loaded as the whole circuit loads it (coil with its winding capa
 bond pair, and 7 nH with 0.15 Ohm for the amplifier) it read 6.5 mV at tt, still 70% low. The whole
 circuit's excursion comes from the drawn amplifier's lag after the edge, which no passive stand-in
 gives, so the testbench no longer prints a load figure.
+
+Hand-over threshold rows read the glitch extracted
+--------------------------------------------------
+
+On the extracted amplifier the hand-over threshold rows missed at the slow corners and over
+mismatch, where the schematic met them (SW1 opened at 1.065 V at ss_hot). The testbench reads vout
+where each switch's gate passes mid-swing, and extracted, the hand-over glitch has begun before
+that instant: at ss_hot vout fell from 1.335 V to 1.056 V as SW1's gate moved. The dividers trip
+inside their bands, and the cure is the glitch itself, which the fifth amplifier cut takes on.
