@@ -175,7 +175,7 @@ def band_rms(time, values, level, band):
             square += (t1 - t0) * (a * a + b * b) / 2
             span += t1 - t0
     if span <= 0:
-        raise MeasureError(f"vout never lies between {low} and {high} V")
+        raise MeasureError(f"the level never lies between {low} and {high} V")
     return math.sqrt(square / span)
 
 
