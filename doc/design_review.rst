@@ -4,11 +4,11 @@ Design review
 The plan was reviewed five times by reading and by small runs: before any design work (R1 to
 R10, and S1 and S2 from a second pass), after the first cut (C1 to C17, from its netlists, benches
 and waveforms), after the plan took in the first-cut findings (A1 to A5), after the first cut was
-drawn (D1 to D11), and on the plan of the fifth amplifier cut (E1 to E5). Each finding is kept
-below with its failing case, its severity, the fix and the run that covers it, with that run's
-result. Up to the drawn first cut's review, figures come from the schematic; from there on, every
-whole-circuit figure and every kr_amp block row comes from the extracted amplifier, and the other
-blocks stay schematics. A figure named "CI run" comes from the whole sign-off run of the commit
+drawn (D1 to D11, and D12 from a longer wake record), and on the plan of the fifth amplifier cut
+(E1 to E5). Each finding is kept below with its failing case, its severity, the fix and the run
+that covers it, with that run's result. Up to the drawn first cut's review, figures come from the
+schematic; from there on, every whole-circuit figure and every kr_amp block row comes from the
+extracted amplifier, and the other blocks stay schematics. A figure named "CI run" comes from the whole sign-off run of the commit
 named at the end of this page; a figure named after a block testbench comes from ``scripts/ngrun``
 on that testbench. A result marked open stands in ``signoff/pending``.
 
@@ -418,6 +418,12 @@ kr_amp's layout key on commit addaa91).
      - Rows zout and pm at 2.3 V, extracted (open, fifth cut). CI run: at 2.3 V the output parks
        at 0.99 V at ss_hot and at 1.14 V at ss_cold (zout), and at ss_cold sourcing 20 mA at
        2.20 V (zout) and 1.36 V (pm), so those five records are refused at their set point.
+   * - D12
+     - Wake-up at ss_cold was recorded as 1.59 us, met, but a ripple valley leaves the band 0.55 us
+       past the record's end.
+     - Record wrong
+     - Recorded as failing.
+     - Row wake_up (open, fifth cut).
 
 Rows met on the schematic and missed extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

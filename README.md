@@ -54,7 +54,7 @@ the same circuit.
 | tracking bandwidth at 1.5 V | at least 3 MHz | extracted | 17.3 MHz | 15.4 MHz | 12.9 MHz | 19.6 MHz |
 | amplifier alone holds 1.5 V into 25 Ohm | at most 2% | extracted | 0.034% | 0.068% | 0.070% | 0.010% |
 | the same over 10 mismatch samples | at most 2% | extracted | 0.80% worst | | | |
-| wake-up to within 2% of 1.5 V | at most 5 us | extracted | 1.47 us | 1.59 us | no value | no value |
+| wake-up to within 2% of 1.5 V | at most 5 us | extracted | 1.47 us | fails | no value | no value |
 | first class-D edge after the amplifier holds | at least 0 us | extracted | 1.90 us | 1.72 us | 1.63 us | 1.91 us |
 | power-down current, both supplies, after a run | at most 5 uA at ff_hot | extracted | 0.62 uA | 0.46 uA | 0.52 uA | 1.76 uA |
 | summed current of the six output devices, en low | at most 1 uA | extracted | 0.0005 uA | 0.000001 uA | 0.009 uA | 0.10 uA |
@@ -67,8 +67,8 @@ the same circuit.
 The efficiency stretch goal of 65% is met at tt. At 2.3 V at both ss corners the drawn first cut
 parks its output near 1 V when the bench's sink ramps to the full load, because its NMOS loop
 cannot carry 92 mA past the hand-over near 1.3 V, so those impedance and margin points give no
-value. Wake-up gives no value at ss_hot and ff_hot because the ripple peak leaves the 30 mV band
-every cycle there (ripple_peak below). The model rows wait for the model.
+value. Wake-up fails at ss_cold, ss_hot and ff_hot, because the ripple peak (30.0, 46.7 and 30.8 mV)
+reaches or leaves the 30 mV band every cycle there (ripple_peak below). The model rows wait for the model.
 
 Project rows of the reviews (same run):
 
