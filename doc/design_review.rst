@@ -4,13 +4,14 @@ Design review
 The plan was reviewed five times by reading and by small runs: before any design work (R1 to
 R10, and S1 and S2 from a second pass), after the first cut (C1 to C17, from its netlists, benches
 and waveforms), after the plan took in the first-cut findings (A1 to A5), after the first cut was
-drawn (D1 to D11, and D12 from a longer wake record), and on the plan of the fifth amplifier cut
+drawn (D1 to D11, and D12 and D13 from later runs), and on the plan of the fifth amplifier cut
 (E1 to E5). Each finding is kept below with its failing case, its severity, the fix and the run
 that covers it, with that run's result. Up to the drawn first cut's review, figures come from the
 schematic; from there on, every whole-circuit figure and every kr_amp block row comes from the
-extracted amplifier, and the other blocks stay schematics. A figure named "CI run" comes from the whole sign-off run of the commit
-named at the end of this page; a figure named after a block testbench comes from ``scripts/ngrun``
-on that testbench. A result marked open stands in ``signoff/pending``.
+extracted amplifier, and the other blocks stay schematics. A figure named "CI run" comes from the
+whole sign-off run of the commit named at the end of this page; a figure named after a block
+testbench comes from ``scripts/ngrun`` on that testbench. A result marked open stands in
+``signoff/pending``.
 
 Plan review
 -----------
@@ -424,6 +425,11 @@ kr_amp's layout key on commit addaa91).
      - Record wrong
      - Recorded as failing.
      - Row wake_up (open, fifth cut).
+   * - D13
+     - At ss_hot, 3 of 60 mismatch samples parked near 1.36 V, below SW1's threshold.
+     - Hold invariant
+     - MPCS widened to 3000 um, SW1 and SW2 interlocked.
+     - Row amp_holds_60ma_mismatch_ss_hot. CI run: at most 1.28%.
 
 Rows met on the schematic and missed extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -413,3 +413,25 @@ mismatch, where the schematic met them (SW1 opened at 1.065 V at ss_hot). The te
 where each switch's gate passes mid-swing, and extracted, the hand-over glitch has begun before
 that instant: at ss_hot vout fell from 1.335 V to 1.056 V as SW1's gate moved. The dividers trip
 inside their bands, and the cure is the glitch itself, which the fifth amplifier cut takes on.
+
+Amplifier parked under SW1's threshold at ss_hot
+------------------------------------------------
+
+MNSF's drain feeds g_pcs, so the NMOS loop can pull MPCS's gate no lower than the output. With
+MPCS at 2000 um that loop sourced the load only up to about 1.36 V at 3.0 V and 85 C. SW1's rising
+threshold spreads with vref, the d1 divider and the hand-over comparator's offset, and where it lay
+above that ceiling SW1 never opened, MPSF never took over and the output parked near 1.36 V (3 of
+60 mismatch samples at ss_hot). MPCS went to 3000 um, with its sense and idle replicas, so the
+NMOS loop alone holds 1.5 V into 25 Ohm at ss_hot (1.498 V, hold testbench on the schematic with
+SW1 held closed in a copy), far above SW1's 1.3 V threshold.
+
+SW1 opened before SW2 closed on a fast swing
+--------------------------------------------
+
+With MPCS at 3000 um the zout testbench at tt, 2.3 V gave no value. After the start-up transient
+the output rose from 0.3 V through both hand-over thresholds within about 10 ns, both comparators
+flipped together, and SW1 opened about 50 ns later while SW2 was still open. With no follower in
+service the output fell back to 0.3 V, and the cycle repeated every 100 ns until 1.5 us. The
+narrower MPCS had escaped at tt only because its NMOS loop stalled lower. The mode logic now
+interlocks the two switches: SW1 opens only while SW2 is closed and SW2 only while SW1 is closed,
+and on a slow swing the thresholds are unchanged (``amp_handover``, 1.287 to 1.322 V for SW1).

@@ -26,8 +26,9 @@ ROWS = [
         ["xmpc2a", "xmpc2b"]]),
     ("pmos", "strip", [
         ["xmpsh_src", "xmpsf_on_off", "xmnsf_sw", "xmpsf_swp", "xmnsf_hold", "xmpref",
-         "xmpref_sw", "xmpcs_off", "xmpi1", "xmpn1a", "xmpn1b", "xmpi2", "xmpi4", "xmpi5",
-         "xmpn2a", "xmpn2b", "xmn2_off", "xmpi6"]]),
+         "xmpref_sw", "xmpcs_off", "xmpi1", "xmpn1a", "xmpn1b", "xmpn1c", "xmpi2", "xmpi4",
+         "xmpi5", "xmpn2a", "xmpn2b", "xmpn2c", "xmn2_off", "xmpi6"]]),
+    ("pmos", "ring", [["xmpcs*10"]]),
     ("pmos", "ring", [["xmpcs*10"]]),
     ("pmos", "ring", [["xmpcs*10"]]),
     ("pmos", "ring", [["xmpsf*4"]]),
@@ -36,8 +37,8 @@ ROWS = [
     ("nmos", "strip", [
         ["xmnsh", "xmnsh_snk", "xmnsf_off_off", "xmnsf_swn", "xmpsf_sw",
          "xmpsf_hold", "xmnref", "xmnref_sw", "xmncs_off", "xmnd1s", "xmnd2s", "xmnc1a",
-         "xmnc1b", "xmnc2a", "xmnc2b", "xmni1", "xmni1_off", "xmnn1a", "xmnn1b", "xmni2",
-         "xmni4", "xmni4_off", "xmni5", "xmnn2a", "xmnn2b", "xmni6"]]),
+         "xmnc1b", "xmnc2a", "xmnc2b", "xmni1", "xmni1_off", "xmnn1a", "xmnn1b", "xmnn1c",
+         "xmni2", "xmni4", "xmni4_off", "xmni5", "xmnn2a", "xmnn2b", "xmnn2c", "xmni6"]]),
     ("nmos", "strip", [
         ["xmnb", "xmnb_off", "xmnhi", "xmnhi_src", "xmnvcn", "xmnvcp_src", "xmnf1", "xmnf2",
          "xmnc1", "xmnc2", "xmndrive_off", "xmnab_snk", "xmnab", "xmnvbn1", "xmnvbn2",
@@ -51,7 +52,7 @@ ROWS = [
 
 # Output devices are arrays of equal units, the input pair is split for a common centroid and
 # long resistors are cut into series segments.
-UNITS = {"xmpcs": 20, "xmncs": 8, "xmnsf": 3, "xmpsf": 4, "xmpin1": 4, "xmpin2": 4}
+UNITS = {"xmpcs": 30, "xmncs": 8, "xmnsf": 3, "xmpsf": 4, "xmpin1": 4, "xmpin2": 4}
 SEGMENT_MAX = 40.0
 
 KINDS = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos", "rppd": "res", "cap_cmim": "cap"}

@@ -85,7 +85,7 @@ xmpab g_ncs vbp g_pcs vdd sg13_hv_pmos w=20u l=0.45u ng=2
 xmpvbn_src vbn ibp vdd vdd sg13_hv_pmos w=50u l=1u ng=5       ; 50 uA
 xmnvbn1 vbn vbn vbn1 vss sg13_hv_nmos w=10u l=0.45u           ; replica of xmnab
 xmnvbn2 vbn1 vbn1 vss vss sg13_hv_nmos w=20u l=0.45u ng=2     ; MNCS / 40, 2 mA idle
-xmpvbp1 vbp1 vbp1 vdd vdd sg13_hv_pmos w=50u l=0.45u ng=5     ; MPCS / 40, 2 mA idle
+xmpvbp1 vbp1 vbp1 vdd vdd sg13_hv_pmos w=80u l=0.45u ng=8     ; MPCS / 37.5, 1.9 mA idle
 xmpvbp2 vbp vbp vbp1 vdd sg13_hv_pmos w=20u l=0.45u ng=2      ; replica of xmpab
 xmnvbp_snk vbp ib vss vss sg13_hv_nmos w=25u l=1u ng=3        ; 50 uA
 
@@ -106,7 +106,7 @@ xmpcs_off g_pcs en vdd vdd sg13_hv_pmos w=10u l=0.45u
 xmncs_off g_ncs enb vss vss sg13_hv_nmos w=10u l=0.45u
 
 * OUTPUT DEVICES
-xmpcs out g_pcs vdd vdd sg13_hv_pmos w=2000u l=0.45u ng=200   ; 92 mA at 2.3 V from 3.0 V in triode, ss_hot
+xmpcs out g_pcs vdd vdd sg13_hv_pmos w=3000u l=0.45u ng=300   ; 60 mA at 1.5 V with g_pcs no lower than out, ss_hot
 xmncs out g_ncs vss vss sg13_hv_nmos w=800u l=0.45u ng=80     ; 40 mA at 0.3 V in triode, ss_hot
 
 * HAND-OVER DIVIDERS
@@ -136,14 +136,18 @@ xmnc2a c2o c2m vss vss sg13_hv_nmos w=4u l=1u ng=1
 xmnc2b c2m c2m vss vss sg13_hv_nmos w=4u l=1u ng=1
 
 * MODE LOGIC
-* c1o is low above 1.30 V, c2o is low above 1.10 V.
+* c1o is low above 1.30 V, c2o is low above 1.10 V. SW1 opens only while SW2 is closed and SW2
+* only while SW1 is closed, because a swing through both thresholds within a few nanoseconds
+* would otherwise open SW1 first and leave the output without a follower.
 xmpi1 c1h ibp vdd vdd sg13_hv_pmos w=2u l=1u ng=1              ; 2 uA load, c1o swings only to about 1.1 V
 xmni1 c1h c1o vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmni1_off c1h enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpn1a n1 enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmpn1b nsf_on c1h n1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xmpn1c nsf_on psf_on n1 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmnn1a nsf_on enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmnn1b nsf_on c1h vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnn1b nsf_on c1h n1s vss sg13_hv_nmos w=2u l=0.45u ng=1      ; stacked pair as strong as one 1 um device
+xmnn1c n1s psf_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmpi2 nsf_off nsf_on vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmni2 nsf_off nsf_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
@@ -154,9 +158,11 @@ xmpi5 c2l c2h vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xmni5 c2l c2h vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpn2a n2 enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmpn2b psf_on c2l n2 vdd sg13_hv_pmos w=4u l=0.45u ng=1
+xmpn2c psf_on nsf_on n2 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmn2_off n2 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xmnn2a psf_on enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-xmnn2b psf_on c2l vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xmnn2b psf_on c2l n2s vss sg13_hv_nmos w=2u l=0.45u ng=1
+xmnn2c n2s nsf_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmpi6 psf_off psf_on vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmni6 psf_off psf_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 

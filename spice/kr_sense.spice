@@ -24,10 +24,10 @@ xmnshift shift_n shift_n out vss sg13_hv_nmos w=20u l=0.45u ng=2   ; matches xmn
 xmpshift_src shift_n pbias vdd vdd sg13_hv_pmos w=40u l=1u ng=4      ; 40 uA, as xmncg
 
 * SOURCE REPLICAS
-* MPCS has 200 fingers of 10 um, so its replica is 2 of the same fingers. The MNSF replica is one
+* MPCS has 300 fingers of 10 um, so its replica is 3 of the same fingers. The MNSF replica is one
 * 10 um finger, 1/30 of MNSF, and its 10:3 mirror gives the remaining 3/10. A single 3 um finger
 * would carry 1.5 to 1.9 times its share, from the narrow-width shift of threshold.
-xmpcsr src g_pcs vdd vdd sg13_hv_pmos w=20u l=0.45u ng=2          ; MPCS / 100
+xmpcsr src g_pcs vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3          ; MPCS / 100
 xmnsfr nsf_drain g_nsf out vss sg13_hv_nmos w=10u l=0.45u ng=1     ; MNSF / 30
 xmnsf_switch nsf_drain nsf_off nsf_mirror vdd sg13_hv_pmos w=10u l=0.45u ng=1 ; under 20 mV at 33 uA
 xmnsf_hold nsf_drain nsf_on vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 ; under 1 uA, replica switched out

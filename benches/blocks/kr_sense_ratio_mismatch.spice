@@ -30,7 +30,7 @@ rout out_src out 0.1
 * OUTPUT DEVICES
 * Copies of the kr_amp devices. Each common-source drain sits at out through its own ammeter, and
 * each follower drain sits at the common-source gate it feeds in kr_amp.
-xmpcs pcs_drain g_pcs vdd vdd sg13_hv_pmos w=2000u l=0.45u ng=200
+xmpcs pcs_drain g_pcs vdd vdd sg13_hv_pmos w=3000u l=0.45u ng=300
 vipcs pcs_drain out 0
 xmncs ncs_drain g_ncs 0 0 sg13_hv_nmos w=800u l=0.45u ng=80
 vincs out ncs_drain 0

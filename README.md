@@ -172,13 +172,13 @@ split ABBA BAAB for a common centroid, and the gain resistors are interdigitated
 PMOS group with its own bulk (vdd, tail, g_nsf, out, c1t, c2t) has an n-well of its own, and every
 NMOS bulk is the one substrate ground. Sources and drains are strapped in Metal1, each terminal
 drops on Metal2 to its net's own Metal3 track under the row, and Metal4 trunks join the rows.
-Every port is labelled on Metal4. The cell holds 108 devices in 208.3 by 514.5 um.
+Every port is labelled on Metal4. The cell holds 112 devices in 210.8 by 542.5 um.
 
 ![kr_amp layout](doc/kr_amp_layout.png)
 
 The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`).
 
-Magic extracts every finger as a transistor of its own (681 against 108), which made the
+Magic extracts every finger as a transistor of its own (788 against 112), which made the
 whole-circuit runs four times as long and renumbered the devices that the quiescent and
 power-down testbenches probe. `scripts/extract_kr_amp.py` (`make extract`, part of `make build`)
 runs Magic on the GDS with capacitance to substrate and between wires, merges the fingers back
@@ -189,7 +189,7 @@ and `signoff/kr_amp.toml`), and signoff's LVS and capacitance checks judge it ag
 and against Magic's own extraction.
 
 `signoff/kr_amp.toml` judges the drawn amplifier alone: zero DRC errors in the kit's KLayout
-deck, an LVS match of 108 devices and 17 ports, and the output impedance of the extracted netlist
+deck, an LVS match of 112 devices and 17 ports, and the output impedance of the extracted netlist
 at 5 MHz by injected current (`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain
 resistors, DC load on a ramped bench sink). From the CI run of commit 3c3576d, which ended in
 SIGNOFF PASS for kr_amp (the project's extraction, capacitance only):
