@@ -16,8 +16,8 @@ CELL = "kr_amp"
 # split device. Every device of the schematic must find a row of its own kind.
 ROWS = [
     ("pmos", "strip", [
-        ["xmpb", "xmpb_off", "xmphi_src", "xmphi", "xmpvcn_src", "xmpvcp", "xmptail", "xmpt1",
-         "xmpt2", "xmpc1", "xmpc2", "xmpvbn_src", "xmpvbp1", "xmpvbp2", "xmvbp_off",
+        ["xmpb", "xmpb_off", "xmphi_src", "xmphi", "xmphi_off", "xmpvcn_src", "xmpvcp", "xmptail",
+         "xmpt1", "xmpt2", "xmpc1", "xmpc2", "xmpvbn_src", "xmpvbp1", "xmpvbp2", "xmvbp_off",
          "xmpab_src", "xmpab", "xmpc1_tail", "xmpc2_tail"]]),
     ("pmos", "strip", [
         ["xmpin1", "xmpin2", "xmpin2", "xmpin1", "xmpin2", "xmpin1", "xmpin1", "xmpin2"],
@@ -27,7 +27,7 @@ ROWS = [
     ("pmos", "strip", [
         ["xmpsh_src", "xmpsf_on_off", "xmnsf_sw", "xmpsf_swp", "xmnsf_hold", "xmpref",
          "xmpref_sw", "xmpcs_off", "xmpi1", "xmpn1a", "xmpn1b", "xmpn1c", "xmpi2", "xmpi4",
-         "xmpi5", "xmpn2a", "xmpn2b", "xmpn2c", "xmn2_off", "xmpi6"]]),
+         "xmpi5", "xmpn2a", "xmpn2b", "xmpn2c", "xmpi6"]]),
     ("pmos", "ring", [["xmpcs*10"]]),
     ("pmos", "ring", [["xmpcs*10"]]),
     ("pmos", "ring", [["xmpcs*10"]]),
@@ -40,8 +40,8 @@ ROWS = [
          "xmnc1b", "xmnc2a", "xmnc2b", "xmni1", "xmni1_off", "xmnn1a", "xmnn1b", "xmnn1c",
          "xmni2", "xmni4", "xmni4_off", "xmni5", "xmnn2a", "xmnn2b", "xmnn2c", "xmni6"]]),
     ("nmos", "strip", [
-        ["xmnb", "xmnb_off", "xmnhi", "xmnhi_src", "xmnvcn", "xmnvcp_src", "xmnf1", "xmnf2",
-         "xmnc1", "xmnc2", "xmndrive_off", "xmnab_snk", "xmnab", "xmnvbn1", "xmnvbn2",
+        ["xmnb", "xmnb_off", "xmnhi", "xmnhi_off", "xmnhi_src", "xmnvcn", "xmnvcp_src", "xmnf1",
+         "xmnf2", "xmnc1", "xmnc2", "xmndrive_off", "xmnab_snk", "xmnab", "xmnvbn1", "xmnvbn2",
          "xmnvbp_snk", "xmvbn_off"]]),
     ("res", "none", [
         ["xrdummy1*2", "xrf1", "xrg", "xrf2", "xrf2", "xrg", "xrf1", "xrdummy2*2"],

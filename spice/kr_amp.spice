@@ -10,6 +10,10 @@ xmphi_src bhn ibp vdd vdd sg13_hv_pmos w=100u l=1u ng=10      ; 100 uA into the 
 xmnhi bhn bhn vss vss sg13_hv_nmos w=10u l=0.45u              ; unit of the 1 mA follower sinks
 xmnhi_src bhp ib vss vss sg13_hv_nmos w=50u l=1u ng=5         ; 100 uA from the fast PMOS bias line
 xmphi bhp bhp vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4         ; unit of the 1 mA follower sources
+* Left to their diodes, the two lines drift for microseconds after en falls and their loads draw
+* a decaying supply current, so each is held at its off rail.
+xmphi_off bhp en vdd vdd sg13_hv_pmos w=2u l=0.45u
+xmnhi_off bhn enb vss vss sg13_hv_nmos w=2u l=0.45u
 
 * CASCODE BIAS
 xmpvcn_src vcn ibp vdd vdd sg13_hv_pmos w=20u l=1u ng=2
@@ -159,7 +163,6 @@ xmni5 c2l c2h vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmpn2a n2 enb vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmpn2b psf_on c2l n2 vdd sg13_hv_pmos w=4u l=0.45u ng=1
 xmpn2c psf_on nsf_on n2 vdd sg13_hv_pmos w=4u l=0.45u ng=1
-xmn2_off n2 en vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 xmnn2a psf_on enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmnn2b psf_on c2l n2s vss sg13_hv_nmos w=2u l=0.45u ng=1
 xmnn2c n2s nsf_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
