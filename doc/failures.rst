@@ -435,3 +435,14 @@ service the output fell back to 0.3 V, and the cycle repeated every 100 ns until
 narrower MPCS had escaped at tt only because its NMOS loop stalled lower. The mode logic now
 interlocks the two switches: SW1 opens only while SW2 is closed and SW2 only while SW1 is closed,
 and on a slow swing the thresholds are unchanged (``amp_handover``, 1.287 to 1.322 V for SW1).
+
+Interlock crowbar and bias-line tail in power-down
+--------------------------------------------------
+
+The first interlock drew 56 to 118 uA in power-down. Its device xmpn2c conducts while nsf_on is
+low, and it joined n2, which a keeper held at vdd, to psf_on, held at ground. The keeper went,
+because xmpn2c itself now ties n2 to psf_on while disabled. The powerdown testbench then refused
+ss_hot, whose two windows differed by 10.1%. The tail came from kr_amp's fast bias lines, bhp and
+bhn, which drifted through their diodes for microseconds after en fell while the devices on them
+drew a decaying current (about 100 nA at ss_hot, with the first cut's netlist too). Both lines are
+now held at their off rails, and the windows agree within 6.5% at every corner.
