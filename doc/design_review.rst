@@ -6,11 +6,11 @@ R10, and S1 and S2 from a second pass), after the first cut (C1 to C17, from its
 and waveforms), after the plan took in the first-cut findings (A1 to A5), after the first cut was
 drawn (D1 to D11, and D12 and D13 from later runs), and on the plan of the fifth amplifier cut
 (E1 to E5). Each finding is kept below with its failing case, its severity, the fix and the run
-that covers it, with that run's result. Up to the drawn first cut's review, figures come from the
-schematic; from there on, every whole-circuit figure and every kr_amp block row comes from the
-extracted amplifier, and the other blocks stay schematics. A figure named "CI run" comes from the
-whole sign-off run of the commit named at the end of this page; a figure named after a block
-testbench comes from ``scripts/ngrun`` on that testbench. A result marked open stands in
+that covers it, with that run's result. A figure named "CI run" comes from the CI run of commit
+296e04e, whose tables the README gives: every whole-circuit bench and every kr_amp block row there
+runs the extracted amplifier, and the other blocks stay schematics. A figure of an earlier run
+names its commit or cut, and one named after a block testbench comes from ``scripts/ngrun`` on
+that testbench's schematic. A result marked open stands in
 ``signoff/pending``.
 
 Plan review
@@ -38,14 +38,14 @@ Plan review
        34 mV rms of ripple at 1.5 V. Meeting the zout rows does not imply meeting ripple.
      - Misses ripple margin
      - Targets of 0.7 Ohm at 5 MHz and 1.5 Ohm at 10 MHz, with zero and full amplifier current.
-     - ``zout`` prints z10m_ohm, and project rows hold zout at -20, 0 and +20 mA. CI run: at 1.5 V and full load 0.07 to 0.15 Ohm at 5 MHz and 0.32 to 0.60 Ohm at 10 MHz; at no load up to 0.69 Ohm at 5 MHz (ss_hot).
+     - ``zout`` prints z10m_ohm, and project rows hold zout at -20, 0 and +20 mA. CI run: at 1.5 V and full load 0.07 to 0.14 Ohm at 5 MHz and 0.32 to 0.56 Ohm at 10 MHz; at no load up to 0.76 Ohm at 5 MHz (ss_hot).
    * - R3
      - A ripple peak of 39 to 52 mV leaves the 30 mV wake-up band, and a first entry into the
        band would hide it.
      - Misses wake_up
      - R2's targets. wake_us is the last entry into the band, the record runs at least 1.5 us
        past the first class-D edge and 1 us past the last entry, and vout must end in the band.
-     - ``wake`` and the ripple_peak row. CI run: the output holds the band 1.85 to 1.92 us before the first class-D edge, but the ripple peak is 30.7 to 47.8 mV against the 30 mV band, so wake_us is not judged (open).
+     - ``wake`` and the ripple_peak row. CI run: the output enters the band 1.78 to 1.91 us before the first class-D edge, but the ripple peak is 28.9 to 49.2 mV against the 30 mV band, so wake_us is judged only at tt, 1.47 us (open).
    * - R4
      - A follower gate switch that tracks vdd trips at the 1.5 V operating point at ss and
        3.0 V, and toggles with every ripple cycle.
@@ -67,7 +67,7 @@ Plan review
        need the clock for 1 us after en falls.
      - ``seq_sim`` stops the clock at the en fall. Rows classd_off_without_clock_high and
        classd_off_without_clock_low (``clock_stop``) at every corner; the testbench fails unless
-       the stage was switching when en fell. CI run: MPH and MNL gate drive at most 0.036 V 100 ns after en falls.
+       the stage was switching when en fell. CI run: MPH and MNL gate drive at most 0.006 V 100 ns after en falls.
    * - R7
      - With vdd up and vddd at 0, a latch-type level shifter keeps whatever state the vdd ramp
        left, and MPH can drive 135 mA into the load.
@@ -75,19 +75,19 @@ Plan review
      - kr_lshift has a node pulled low only by vddd, which forces every output off without it.
      - ``powerdown`` ramps vdd with vddd absent and prints device_ua. ``kr_lshift_nocore``
        starts a latch on with vddd absent: outputs off in 1.2 to 1.6 ns over the four crossings
-       as well. CI run: at most 0.10 uA summed over the six output devices (ff_hot).
+       as well. CI run: at most 0.12 uA summed over the six output devices (ff_hot).
    * - R8
      - With the clock running, 9 to 12 flops draw 2 to 4 uA at ff_hot, which d_cosim does not see.
      - powerdown_current at risk
      - kr_seq gates the clock of every flop outside the synchroniser in OFF, and ``powerdown``
        runs the synthesised netlist on the kit's standard-cell transistors.
-     - ``powerdown`` prints idd_ua from both supplies and idd_core_ua. CI run: 0.41 to 1.75 uA after a run, of which vddd carries 0.37 to 1.42 uA.
+     - ``powerdown`` prints idd_ua from both supplies and idd_core_ua. CI run: 0.40 to 1.68 uA after a run, of which vddd carries 0.37 to 1.41 uA.
    * - R9
      - Extracted output arrays and repeated efficiency runs could take CI to 35 to 70 minutes.
      - CI time at risk
      - Output devices with wide fingers, faults aimed at short rows, measured nodes saved only,
        shorter pre-roll.
-     - The README records each bench's CPU time from the CI run. The CI run of commit 502ceb1 took 69 minutes and 519 CPU minutes; that of commit 3c3576d took 43.1 minutes and 334 CPU minutes with the amplifier rows, over the 30-minute aim (open). burst and wake restore ngspice's default trtol for the XSPICE parts with a 2 ns step, and eff runs at twice the default trtol. Magic's extraction of kr_amp has one transistor a finger (4.4 times the ripple run time); the project's extraction merges them back and takes 1.3 times, but the extracted amplifier is not yet in the whole circuit (open).
+     - The README records each bench's CPU time from the CI run. The CI run of commit 502ceb1 took 69 minutes and 519 CPU minutes; that of commit 3c3576d took 43.1 minutes and 334 CPU minutes with the amplifier rows; that of commit 296e04e took 35.5 minutes and 278 CPU minutes on 8 cores here and 110 minutes on CI's own machine, over the 30-minute aim (open). burst and wake restore ngspice's default trtol for the XSPICE parts with a 2 ns step, and eff runs at twice the default trtol. Magic's extraction of kr_amp has one transistor a finger (4.4 times the ripple run time); the project's extraction merges them back and takes 1.3 times, and every whole-circuit bench runs it (D1).
    * - R10
      - lx swings past both rails in every dead time.
      - Recorded, now a row
@@ -97,13 +97,13 @@ Plan review
      - Above 1.3 V a bare follower sinks the ripple current, with too little gm.
      - Misses ripple
      - Each follower's drain drives both common-source devices.
-     - Rows zout_5mhz_ripple_current and amp_phase_margin_ripple_current. CI run: at least 85.5 deg and at most 0.69 Ohm where measured; at ff_hot, 2.3 V, sinking 20 mA the output oscillates (C11, open).
+     - Rows zout_5mhz_ripple_current and amp_phase_margin_ripple_current. CI run: 84.3 to 88.5 deg and at most 0.76 Ohm at all 36 points.
    * - S2
      - At 1.2 V both followers, both common-source devices and the selector act, and no bench
        ran there.
      - Stability at a permitted output unchecked
      - Project rows for zout and pm at 1.2 V, and the ``step`` testbench.
-     - CI run: zout at 1.2 V at most 0.22 Ohm at 5 MHz, phase margin at least 86.6 deg, ringing after the steps 0.84 to 3.75 mV.
+     - CI run: zout at 1.2 V at most 0.13 Ohm at 5 MHz, phase margin at least 84.7 deg, ringing after the steps at most 0.04 mV.
 
 First-cut review
 ----------------
@@ -133,7 +133,7 @@ First-cut review
        (23 pF, 6.6 Ohm). Every whole-circuit bench uses it and starts after a supply ramp and
        pre-roll.
      - ``ripple`` prints the swing of both die grounds; rows die_supply_start and
-       die_power_supply_start hold the die supplies in the first microsecond. CI run: die pgnd swings 44 to 63 mV at 1.5 V, the analog ground under 0.01 mV; die vdd and pvdd peak at most 0.034 V above their supply.
+       die_power_supply_start hold the die supplies in the first microsecond. CI run: die pgnd swings 44 to 63 mV at 1.5 V, the analog ground 3.9 to 6.8 mV (D1); die vdd and pvdd peak at most 0.034 V above their supply.
    * - C3
      - No cell carried an estimated wire load.
      - Bench conditions
@@ -141,8 +141,7 @@ First-cut review
        (layout/kr_amp.py), so it carries no estimates.
      - Read in the cell files. ``scripts/extract_kr_amp.py`` merges Magic's fingers into the
        schematic's devices, which takes the whole-circuit ripple run from 4.4 to 1.3 times the
-       schematic's run time, but the whole-circuit benches still run kr_amp's schematic (open,
-       ``kr_amp_extracted_whole_circuit``).
+       schematic's run time, and every whole-circuit bench runs that extraction (D1).
    * - C4
      - eff, ripple and quiescent drove the enables through 50 Ohm, and bias_start drove ideal en
        and enb.
@@ -158,7 +157,7 @@ First-cut review
        added.
      - Rows lx_undershoot and lx_overshoot in ``eff`` and ``ripple``; ``kr_classd_enfall``
        drops en with 124 to 167 mA in the coil: lx stays within -0.75 V and vdd - 0.08 V at
-       eight corners. CI run: lx between -0.63 V and vdd - 0.01 V in eff and ripple at every corner; the efficiency runs at ss_hot and ff_hot, which stopped in the first cut, now give 68.5 and 63.3%.
+       eight corners. CI run: lx between -0.63 V and vdd - 0.01 V in eff and ripple at every corner; the efficiency runs at ss_hot and ff_hot, which stopped in the first cut, now give 68.6 and 63.2%.
    * - C6
      - Each rising lx edge put +205 to +225 mV for 0.3 ns on vout through the winding
        capacitance, so the last band entry was the last edge of the record.
@@ -166,26 +165,26 @@ First-cut review
      - MPH's last driver stage is weak and a 6 pF Miller capacitor sets the lx slew, so both lx
        edges take 1.6 to 3.7 ns. An MPH off detector and gate hold keep break-before-make.
      - Row ripple_peak (at most 24 mV at the 25 Ohm node); ``kr_classd_switch``: spikes
-       under 3.3 mV at eight corners. CI run: ripple_peak 30.7 to 47.8 mV, now set by the amplifier (C12, open).
+       under 3.3 mV at eight corners. CI run: ripple_peak 28.9 to 49.2 mV, now set by the amplifier (C12, open).
    * - C7
      - vbn and vbp floated in the disabled amplifier and a crowbar drew 150 uA at ss_cold; other
        nodes floated in kr_amp, kr_classd and kr_comp.
      - powerdown_current met by luck
      - Every internal node of kr_classd, kr_sense, kr_comp and kr_bias is driven to a rail in
-       power-down. In kr_amp vbn is held low and vbp high, which turns the class-AB pair off, and
-       n2 is held at vdd.
+       power-down. In kr_amp vbn is held low and vbp high, which turns the class-AB pair off, the
+       fast bias lines bhp and bhn are held at their off rails, and the interlock ties n2 to
+       psf_on, at ground.
      - ``powerdown`` runs the bias and the amplifier, disables them and fails unless two
        windows agree within 10%; row powerdown_current_every_corner. ``kr_sense_powerdown``
-       checks 56 nodes. CI run: 0.61, 0.41, 0.50 and 1.75 uA at tt, ss_cold, ss_hot and ff_hot, the two windows within 9.4%.
+       checks 56 nodes. CI run: 0.54, 0.40, 0.45 and 1.68 uA at tt, ss_cold, ss_hot and ff_hot, the two windows within 6.5%.
    * - C8
      - zout and pm at ss read 7 Ohm because the sink drew the full load from t = 0 and parked the
        loop in the wrong follower regime. Near 1.3 V at ss_hot the NMOS loop delivered only 51
        to 58 mA.
      - Misjudged rows, and a headroom fault
-     - The sink ramps in after the amplifier holds. The headroom near 1.3 V is not restored in
-       the product. The third and fourth amplifier cuts (commits 22c9a67 and 36f7ca0) feed the
-       follower references into the follower drains.
-     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: zout at 5 MHz 0.06 to 0.30 Ohm and margin 83.9 to 90.4 deg at every corner, where the first cut read 7.1 Ohm and no value at ss. ``kr_amp_headroom`` on the fourth cut: 86.7 to 120 mA at 1.3 V and at least 145 mA at 2.3 V, 40 to 58 mA sunk at 1.2 V, but at 0.3 V the output sits 17 to 31 mV above its level before any load, because the folded-cascode output leaves saturation below about 0.43 V at ss_hot. Open (``amp_headroom_1v3``).
+     - The sink ramps in after the amplifier holds. MPCS is 3000 um, so the NMOS loop alone
+       sources 60 mA at 1.5 V at ss_hot (D13).
+     - ``zout`` and ``pm`` fail when the mean of vout is more than 2% from vset. CI run: zout at 5 MHz 0.06 to 0.18 Ohm and margin 84.5 to 88.4 deg at every corner and set point; row amp_holds_60ma_mismatch_ss_hot at most 1.08%. Sinking 40 mA at 1.2 V stays open under local_loop_stability.
    * - C9
      - The follower gate spacing was 0.20 V short, so MPCS and MNCS idled at 10 to 60 uA between
        1.1 and 1.3 V.
@@ -224,7 +223,7 @@ First-cut review
        by the starved overlap (C9).
      - Misattributed
      - The comment now says so; the cure is C9.
-     - Row amp_step_ringing_overlap. CI run: 0.84 to 3.75 mV at the four corners.
+     - Row amp_step_ringing_overlap. CI run: 0 to 0.04 mV at the four corners.
    * - C14
      - The sense replicas were MPCS/133, MNCS/160, MNSF/75 and MPSF/67, their drains sat far
        from vout, and the follower replicas were not switched.
@@ -232,7 +231,7 @@ First-cut review
      - Replicas of 1/100 in fingers (the followers through 10:3 and 5:2 finger-ratio mirrors),
        drains held at vout by flipped followers, cascoded mirrors, follower replicas switched
        with their followers.
-     - Rows sense_ratio and sense_ratio_mismatch (``kr_sense_ratio``). CI run: 1.7 to 3.5% over the corners and 1.6 to 4.1% over 10 mismatch samples at tt.
+     - Rows sense_ratio and sense_ratio_mismatch (``kr_sense_ratio``). CI run: 1.7 to 3.5% over the corners and 1.6 to 3.9% over 10 mismatch samples at tt.
    * - C15
      - A wrapped phase read as margin, a band exit read as wake-up, a ringing figure passed with
        the amplifier off, and a bandwidth normalised to 1 MHz passed a 2.8 MHz pole.
@@ -365,10 +364,10 @@ kr_amp's layout key on commit addaa91).
      - Output glitches up to 0.3 V
      - Fifth cut (E3). ``eff`` now prints the peak tracking error with the loop delay at 100 kHz
        taken out, the delay, the output level at the peak and the rms error in the hand-over band.
-     - Row tracking_peak (45 mV) at every corner (open, fifth cut). CI run, extracted: 281, 345,
-       361 and 143 mV at tt, ss_cold, ss_hot and ff_hot, each at a level of 1.22 to 1.41 V, with
-       a loop delay of 9.2 to 12.6 ns and 21.7 to 33.2 mV rms in the hand-over band. At tt the
-       output jumps +280 mV for about 3 ns while lx stays high.
+     - Row tracking_peak (45 mV) at every corner (open, fifth cut). CI run, extracted: 420, 331,
+       354 and 132 mV at tt, ss_cold, ss_hot and ff_hot, each at a level of 1.19 to 1.41 V, with
+       a loop delay of 9.3 to 12.6 ns and 21.6 to 33.0 mV rms in the hand-over band. At tt the
+       output jumps +420 mV for about 3 ns while lx stays high.
    * - D7
      - ``kr_classd_switch`` reported under 3.3 mV at the load at eight corners, while the whole
        circuit puts 10.5 to 20.9 mV there at each rising lx edge.
@@ -405,9 +404,9 @@ kr_amp's layout key on commit addaa91).
        stage is off. It turns on only once en is low, MPH is held off and MNL's gate is low, and
        both driver chains are enabled only after it is off.
      - ``bw``, ``zout`` and ``pm`` refuse a record with more than 2 mV outside its tones. CI run,
-       extracted: no record at any corner, set point or load was refused for its residual (the
-       five refused are D11's set points). ``signoff sim`` before it: bw 0.004 to 0.006 mV at the
-       four corners, zout at most 0.75 mV and pm at most 0.007 mV.
+       extracted: no record at any corner, set point or load was refused. ``signoff sim``
+       before it: bw 0.004 to 0.006 mV at the four corners, zout at most 0.75 mV and pm at most
+       0.007 mV.
        With the switch held off in a copy, bw at tt is refused again (2.30 mV). ``step`` at tt:
        ringing 1.42 to 0 mV. ``kr_classd_enfall`` at tt: switch off 0.33 ns after en, MNL on
        1.13 ns later.
@@ -415,10 +414,9 @@ kr_amp's layout key on commit addaa91).
      - In the same trial zout and pm at ss_hot, 2.3 V parked at 0.99 V, because the NMOS loop
        cannot carry the ramped 92 mA past its hand-over near 1.3 V at ss_hot (C8).
      - Misses zout and pm there
-     - Fifth cut: the hand-over triggered from vin (E3).
-     - Rows zout and pm at 2.3 V, extracted (open, fifth cut). CI run: at 2.3 V the output parks
-       at 0.99 V at ss_hot and at 1.14 V at ss_cold (zout), and at ss_cold sourcing 20 mA at
-       2.20 V (zout) and 1.36 V (pm), so those five records are refused at their set point.
+     - MPCS widened to 3000 um and SW1 and SW2 interlocked (D13).
+     - Rows zout and pm at 2.3 V, extracted. CI run: met at every corner, at most 0.18 Ohm at
+       5 MHz and at least 84.5 deg.
    * - D12
      - Wake-up at ss_cold was recorded as 1.59 us, met, but a ripple valley leaves the band 0.55 us
        past the record's end.
@@ -428,20 +426,21 @@ kr_amp's layout key on commit addaa91).
    * - D13
      - At ss_hot, 3 of 60 mismatch samples parked near 1.36 V, below SW1's threshold.
      - Hold invariant
-     - MPCS widened to 3000 um, SW1 and SW2 interlocked.
-     - Row amp_holds_60ma_mismatch_ss_hot. CI run: at most 1.28%.
+     - MPCS widened to 3000 um, SW1 and SW2 interlocked, bias lines held in power-down.
+     - Row amp_holds_60ma_mismatch_ss_hot. CI run: at most 1.08% (sample 9).
 
 Rows met on the schematic and missed extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the layout key, the CI run of commit db0070c missed handover_sw2_in_below_1v2 (1.224 and
-1.217 V at ss_cold and ss_hot) and the four hand-over threshold rows over mismatch, which the
-schematic met, and SW1 opened at 1.065 V at ss_hot against 1.207 V on the schematic. The
-testbench reads vout at the instant each switch's gate passes mid-swing. A rerun of the ss_hot case
-with its waveform saved shows vout at 1.335 V 50 ns before SW1 opens, 1.056 V at that instant and
-1.797 V 10 ns later, and 1.191 V 10 ns before SW2 closes against 1.217 V at it. The glitch of C10
-has therefore begun before the switch's own edge, and the rows read the glitch, while the dividers
-trip inside their bands. The rows stay open for the fifth cut, whose hand-over removes the glitch.
+With the layout key, the CI run misses handover_sw2_in_below_1v2 at tt, ss_cold and ss_hot
+(1.202, 1.225 and 1.215 V) and over 10 mismatch samples at tt (1.168 to 1.256 V, five above
+1.2 V), which the schematic met before the layout key. The testbench reads vout at the instant
+each switch's gate passes mid-swing. A rerun of the ss_hot case on the circuit of commit db0070c,
+with its waveform saved, showed vout at 1.191 V 10 ns before SW2 closed against 1.217 V at it, so
+the glitch of C10 had begun before the switch's own edge and the row reads the glitch, while the
+dividers trip inside their bands. The row stays open for the fifth cut, whose hand-over removes
+the glitch. The other threshold rows, which the extracted circuit of commit db0070c missed at
+ss_hot or over mismatch, are met since the MPCS mend (D13).
 
 Review of the fifth-cut plan
 ----------------------------
@@ -533,8 +532,3 @@ transistors with slow passives, 3.6 V, 85 C). ``scripts/ngrun`` knows them by th
      - kr_amp's schematic alone, closed loop, DC load on a ramped sink: output impedance at
        5 MHz 0.05 to 0.16 Ohm at 0.5, 1.5 and 2.3 V, output within 1.1% of its set point, and
        the hand-over switches in their expected states.
-
-Up to A5, the CI run named above is that of commit 502ceb1 on the schematic, whose row figures the
-runs of commits c82b08d and 3c3576d repeated to their printed digits, except where the comparator's
-replica bias (3c3576d) moved them. From D1 on, it is the CI run of commit db0070c, with kr_amp
-extracted in every whole-circuit bench, whose table the README gives.

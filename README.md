@@ -31,75 +31,72 @@ to vout damps the coil, which would otherwise ring with the capacitance of the f
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/kadrail.toml` that `.ci/run` made on
-a clean clone of commit db0070c with an empty HOME (its table is
+a clean clone of commit 296e04e with an empty HOME (its table is
 `build/signoff/kadrail/spec/values.csv` after `make test`). The column "netlist" says what each
 row simulates. "extracted" means that kr_amp runs as its drawn layout's extraction (the project's
 merged netlist, capacitance only) and the other blocks as their schematics; "schematic" means that
 the row's bench holds no kr_amp. Every whole-circuit row is extracted. The run ended in SIGNOFF
-FAIL only because its pending list did not yet name the rows that the extracted amplifier misses.
-The list was then brought up to that run: its keys were compared with the failing items of the
-run's report, and each failing item now has its row and no row lacks a failing item. kr_amp's own configuration gave SIGNOFF PASS in a separate `signoff run` of
-the same circuit.
+OPEN: every item that failed stands in `signoff/pending` with its reason, and no row there lacks a
+failing item. kr_amp's own configuration gave SIGNOFF PASS in the same run.
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| efficiency, 100 kHz sine 0.5 to 2.3 V | at least 55% | extracted | 66.7% | 69.7% | 68.5% | 63.2% |
-| tracking error over that period | at most 50 mV rms | extracted | 13.3 mV | 14.4 mV | 20.3 mV | 12.6 mV |
-| burst tracking error (sequencer in d_cosim) | at most 50 mV rms | extracted | 22.5 mV | | | |
-| ripple at 1.5 V | at most 40 mV rms | extracted | 10.4 mV | 11.1 mV | 16.6 mV | 10.3 mV |
-| ripple over 10 mismatch samples | at most 40 mV rms | extracted | 9.8 to 11.1 mV | | | |
-| output impedance at 1 MHz, 0.5 / 1.5 / 2.3 V | at most 2 Ohm | extracted | 0.035 / 0.023 / 0.023 | 0.034 / 0.023 / no value | 0.041 / 0.020 / no value | 0.036 / 0.023 / 0.024 |
-| output impedance at 5 MHz, 0.5 / 1.5 / 2.3 V | at most 4 Ohm | extracted | 0.13 / 0.07 / 0.07 | 0.12 / 0.08 / no value | 0.19 / 0.15 / no value | 0.13 / 0.07 / 0.06 |
-| phase margin, 0.5 / 1.5 / 2.3 V | at least 45 deg | extracted | 86.0 / 87.0 / 85.8 | 88.4 / 88.6 / 84.7 | 87.3 / 87.6 / no value | 84.8 / 85.1 / 84.6 |
-| tracking bandwidth at 1.5 V | at least 3 MHz | extracted | 17.3 MHz | 15.4 MHz | 12.9 MHz | 19.6 MHz |
-| amplifier alone holds 1.5 V into 25 Ohm | at most 2% | extracted | 0.034% | 0.068% | 0.070% | 0.010% |
-| the same over 10 mismatch samples | at most 2% | extracted | 0.80% worst | | | |
-| wake-up to within 2% of 1.5 V | at most 5 us | extracted | 1.47 us | fails | no value | no value |
-| first class-D edge after the amplifier holds | at least 0 us | extracted | 1.90 us | 1.72 us | 1.63 us | 1.91 us |
-| power-down current, both supplies, after a run | at most 5 uA at ff_hot | extracted | 0.62 uA | 0.46 uA | 0.52 uA | 1.76 uA |
-| summed current of the six output devices, en low | at most 1 uA | extracted | 0.0005 uA | 0.000001 uA | 0.009 uA | 0.10 uA |
+| efficiency, 100 kHz sine 0.5 to 2.3 V | at least 55% | extracted | 66.7% | 69.8% | 68.6% | 63.2% |
+| tracking error over that period | at most 50 mV rms | extracted | 14.4 mV | 15.0 mV | 20.6 mV | 13.1 mV |
+| burst tracking error (sequencer in d_cosim) | at most 50 mV rms | extracted | 21.9 mV | | | |
+| ripple at 1.5 V | at most 40 mV rms | extracted | 10.9 mV | 11.7 mV | 17.4 mV | 10.7 mV |
+| ripple over 10 mismatch samples | at most 40 mV rms | extracted | 10.2 to 11.5 mV | | | |
+| output impedance at 1 MHz, 0.5 / 1.5 / 2.3 V | at most 2 Ohm | extracted | 0.033 / 0.023 / 0.024 | 0.033 / 0.023 / 0.023 | 0.038 / 0.020 / 0.019 | 0.034 / 0.023 / 0.024 |
+| output impedance at 5 MHz, 0.5 / 1.5 / 2.3 V | at most 4 Ohm | extracted | 0.11 / 0.07 / 0.06 | 0.11 / 0.07 / 0.08 | 0.17 / 0.14 / 0.18 | 0.12 / 0.07 / 0.06 |
+| phase margin, 0.5 / 1.5 / 2.3 V | at least 45 deg | extracted | 85.8 / 86.8 / 86.0 | 88.2 / 88.4 / 86.2 | 87.1 / 87.5 / 85.9 | 84.6 / 84.8 / 84.5 |
+| tracking bandwidth at 1.5 V | at least 3 MHz | extracted | 17.3 MHz | 15.4 MHz | 12.9 MHz | 19.7 MHz |
+| amplifier alone holds 1.5 V into 25 Ohm | at most 2% | extracted | 0.035% | 0.068% | 0.070% | 0.010% |
+| the same over 10 mismatch samples at tt and 60 at ss_hot | at most 2% | extracted | 1.12% worst | | 1.08% worst | |
+| wake-up to within 2% of 1.5 V | at most 5 us | extracted | 1.47 us | no value | no value | no value |
+| first class-D edge after the amplifier holds | at least 0 us | extracted | 1.90 us | 1.79 us | 1.78 us | 1.91 us |
+| power-down current, both supplies, after a run | at most 5 uA at ff_hot | extracted | 0.54 uA | 0.40 uA | 0.45 uA | 1.68 uA |
+| summed current of the six output devices, en low | at most 1 uA | extracted | 0.0006 uA | 0.000001 uA | 0.010 uA | 0.12 uA |
 | bias start-up | at most 1 us | schematic | 0.18 us | 0.21 us | 0.26 us | 0.16 us |
-| quiescent current, class-D off, no load | at most 8 mA | extracted | 5.70 mA | | | |
+| quiescent current, class-D off, no load | at most 8 mA | extracted | 5.75 mA | | | |
 | sequencer bench failures and unknown outputs | 0 | RTL | 0 and 0 | | | |
 | sequencer slack at the slow and fast Liberty corners | at least 0 ns | flow | 0.46 and 0.16 ns | | | |
 | sequencer routing and DRC violations (density included) | 0 | flow | 0 | | | |
 
-The efficiency stretch goal of 65% is met at tt. At 2.3 V at both ss corners the drawn first cut
-parks its output near 1 V when the bench's sink ramps to the full load, because its NMOS loop
-cannot carry 92 mA past the hand-over near 1.3 V, so those impedance and margin points give no
-value. Wake-up fails at ss_cold, ss_hot and ff_hot, because the ripple peak (30.0, 46.7 and 30.8 mV)
-reaches or leaves the 30 mV band every cycle there (ripple_peak below). The model rows wait for the model.
+The efficiency stretch goal of 65% is met at tt. Wake-up gives no value at ss_cold, ss_hot and
+ff_hot: the output enters the 30 mV band 1.78 to 1.91 us before the first class-D edge, but the
+ripple peak (32.1, 49.2 and 31.6 mV there) leaves the band every cycle, so the last entry comes
+within 0.08 us of the end of the record (ripple_peak below). The model rows wait for the model.
 
 Project rows of the reviews (same run):
 
 | row | limit | netlist | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
 | en_bias to en_amp, en_amp to en_classd | 0.9 to 1.1, 1.9 to 2.1 us | extracted | 1.000, 2.000 | 1.000, 2.000 | 1.000, 2.000 | 1.000, 2.000 |
-| die vdd, pvdd peak in the first microsecond | at most 3.96 V | extracted | 3.308, 3.332 | 3.003, 3.028 | 3.004, 3.023 | 3.610, 3.634 |
-| lx lowest, eff / ripple | at least -1 V | extracted | -0.62 / -0.57 | -0.63 / -0.58 | -0.60 / -0.54 | -0.59 / -0.54 |
+| die vdd, pvdd peak in the first microsecond | at most 3.96 V | extracted | 3.304, 3.332 | 3.003, 3.028 | 3.004, 3.023 | 3.604, 3.634 |
+| lx lowest, eff / ripple | at least -1 V | extracted | -0.62 / -0.57 | -0.63 / -0.58 | -0.59 / -0.54 | -0.59 / -0.54 |
 | lx highest above vdd, eff / ripple | at most 1 V | extracted | -0.01 / -0.04 | -0.01 / -0.04 | -0.02 / -0.05 | -0.01 / -0.03 |
-| ripple peak at the 25 Ohm node | at most 24 mV | extracted | 28.2 mV | 30.0 mV | 46.7 mV | 30.8 mV |
-| peak tracking error, loop delay taken out | at most 45 mV | extracted | 281 mV | 345 mV | 361 mV | 143 mV |
-| power-down current at every corner | at most 5 uA | extracted | 0.62 uA | 0.46 uA | 0.52 uA | 1.76 uA |
+| ripple peak at the 25 Ohm node | at most 24 mV | extracted | 28.9 mV | 32.1 mV | 49.2 mV | 31.6 mV |
+| peak tracking error, loop delay taken out | at most 45 mV | extracted | 420 mV | 331 mV | 354 mV | 132 mV |
+| power-down current at every corner | at most 5 uA | extracted | 0.54 uA | 0.40 uA | 0.45 uA | 1.68 uA |
 | MPH and MNL gate drive 100 ns after en falls, clock stopped | at most 0.1 V | extracted | 0.002, 0.0002 | 0.0002, 0.0003 | 0.006, 0.0005 | 0.001, 0.001 |
-| sensed ratio error (10 mismatch samples at tt) | at most 10% | schematic | 2.3% (4.1%) | 3.1% | 3.5% | 1.7% |
+| sensed ratio error (10 mismatch samples at tt) | at most 10% | schematic | 2.3% (3.9%) | 3.1% | 3.5% | 1.7% |
 | bias regulator phase margin | at least 45 deg | schematic | 74.7 | 75.7 | 76.7 | 73.4 |
 | comparator trips, rising and falling (10 samples at tt) | 315 to 385, 90 to 110 uA | schematic | 360, 95.6 (346 to 370, 91.2 to 97.6) | 358, 95.9 | 363, 95.5 | 362, 95.5 |
-| output impedance at 5 MHz at 1.2 V | at most 4 Ohm | extracted | 0.09 | 0.11 | 0.22 | 0.09 |
-| phase margin at 1.2 V | at least 45 deg | extracted | 86.8 | 88.4 | 87.5 | 84.8 |
-| output impedance at 5 MHz, -20 / 0 / +20 mA | at most 4 Ohm | extracted | 0.087 to 0.74 Ohm over 35 points; no value at ss_cold, 2.3 V, +20 mA | | | |
-| phase margin, -20 / 0 / +20 mA | at least 45 deg | extracted | 84.5 to 88.7 deg over 35 points; no value at ss_cold, 2.3 V, +20 mA | | | |
-| ringing left after +-20 mA load steps at 1.2 V | at most 5 mV | extracted | 0 mV | 0 mV | 0.01 mV | 0 mV |
-| local-loop phase margin, -40 mA to the load current | at least 45 deg | extracted | no value | no value | no value | 0.03 deg |
-| hand-over glitch (10 samples at tt) | at most 30 mV | extracted | 461 mV (444 to 476) | 591 mV | 603 mV | 403 mV |
-| SW1 opens, rising (10 samples) | 1.25 to 1.35 V | extracted | 1.309 V (1.259 to 1.363) | 1.132 V | 1.065 V | 1.291 V |
-| SW2 opens, falling (10 samples) | 1.05 to 1.15 V | extracted | 1.083 V (1.041 to 1.105) | 1.106 V | 1.101 V | 1.068 V |
-| SW1 closes above, SW2 closes below 1.2 V (10 samples) | at least, at most 1.2 V | extracted | 1.242, 1.201 (1.193 to 1.295, 1.156 to 1.222) | 1.266, 1.224 | 1.266, 1.217 | 1.227, 1.175 |
-| MPCS and MNCS on at once during the hand-over (10 samples) | at most 4 mA | extracted | 15.9 mA (15.1 to 16.7) | 18.2 mA | 13.7 mA | 12.6 mA |
-| MPCS, MNCS idle at 1.2 V (10 samples) | 1 to 4 mA | extracted | 0.002, 0.049 mA | 0.0001, 0.041 mA | 0.008, 0.025 mA | 0.033, 0.079 mA |
+| output impedance at 5 MHz at 1.2 V | at most 4 Ohm | extracted | 0.08 | 0.08 | 0.13 | 0.08 |
+| phase margin at 1.2 V | at least 45 deg | extracted | 86.6 | 88.3 | 87.4 | 84.7 |
+| output impedance at 5 MHz, -20 / 0 / +20 mA | at most 4 Ohm | extracted | 0.089 to 0.76 Ohm over all 36 points | | | |
+| phase margin, -20 / 0 / +20 mA | at least 45 deg | extracted | 84.3 to 88.5 deg over all 36 points | | | |
+| ringing left after +-20 mA load steps at 1.2 V | at most 5 mV | extracted | 0 mV | 0 mV | 0.04 mV | 0 mV |
+| local-loop phase margin, -40 mA to the load current | at least 45 deg | extracted | no value | no value | no value | 0.34 deg |
+| hand-over glitch (10 samples at tt) | at most 30 mV | extracted | 437 mV (414 to 459) | 498 mV | 470 mV | 383 mV |
+| SW1 opens, rising (10 samples) | 1.25 to 1.35 V | extracted | 1.311 V (1.284 to 1.349) | 1.322 V | 1.288 V | 1.292 V |
+| SW2 opens, falling (10 samples) | 1.05 to 1.15 V | extracted | 1.083 V (1.052 to 1.134) | 1.106 V | 1.101 V | 1.068 V |
+| SW1 closes above, SW2 closes below 1.2 V (10 samples) | at least, at most 1.2 V | extracted | 1.241, 1.202 (1.215 to 1.278, 1.168 to 1.256) | 1.266, 1.225 | 1.266, 1.215 | 1.227, 1.176 |
+| MPCS and MNCS on at once during the hand-over (10 samples) | at most 4 mA | extracted | 15.9 mA (15.0 to 17.0) | 18.7 mA | 14.3 mA | 12.6 mA |
+| MPCS, MNCS idle at 1.2 V (10 samples) | 1 to 4 mA | extracted | 0.0015, 0.035 mA | 0.00005, 0.031 mA | 0.008, 0.017 mA | 0.033, 0.060 mA |
 
 The local-loop testbench gives no value at tt, ss_cold and ss_hot because the first-cut amplifier
-does not hold 1.2 V while sinking 40 mA (1.23 V at tt). The hand-over threshold rows read vout at
+does not hold 1.2 V while sinking 40 mA (1.238 V at tt). The hand-over threshold rows read vout at
 each switch's mid-swing, inside the hand-over glitch, which on the extracted amplifier is already
 under way there; the dividers themselves trip inside their bands (see `signoff/pending`). Every
 amplifier row missed here stands in `signoff/pending` with the attempts made on it.
@@ -172,13 +169,13 @@ split ABBA BAAB for a common centroid, and the gain resistors are interdigitated
 PMOS group with its own bulk (vdd, tail, g_nsf, out, c1t, c2t) has an n-well of its own, and every
 NMOS bulk is the one substrate ground. Sources and drains are strapped in Metal1, each terminal
 drops on Metal2 to its net's own Metal3 track under the row, and Metal4 trunks join the rows.
-Every port is labelled on Metal4. The cell holds 112 devices in 210.8 by 542.5 um.
+Every port is labelled on Metal4. The cell holds 113 devices in 214.3 by 542.5 um.
 
 ![kr_amp layout](doc/kr_amp_layout.png)
 
 The picture is made from the GDS by `layout/kr_amp_png.py` (`make layout-picture`).
 
-Magic extracts every finger as a transistor of its own (788 against 112), which made the
+Magic extracts every finger as a transistor of its own (789 against 113), which made the
 whole-circuit runs four times as long and renumbered the devices that the quiescent and
 power-down testbenches probe. `scripts/extract_kr_amp.py` (`make extract`, part of `make build`)
 runs Magic on the GDS with capacitance to substrate and between wires, merges the fingers back
@@ -189,24 +186,24 @@ and `signoff/kr_amp.toml`), and signoff's LVS and capacitance checks judge it ag
 and against Magic's own extraction.
 
 `signoff/kr_amp.toml` judges the drawn amplifier alone: zero DRC errors in the kit's KLayout
-deck, an LVS match of 112 devices and 17 ports, and the output impedance of the extracted netlist
+deck, an LVS match of 113 devices and 17 ports, and the output impedance of the extracted netlist
 at 5 MHz by injected current (`benches/blocks/kr_amp_zout.spice`, closed loop on its own gain
-resistors, DC load on a ramped bench sink). From the CI run of commit 3c3576d, which ended in
+resistors, DC load on a ramped bench sink). From the CI run of commit 296e04e, which ended in
 SIGNOFF PASS for kr_amp (the project's extraction, capacitance only):
 
 | vset | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| 0.5 V | 0.115 Ohm | 0.105 Ohm | 0.161 Ohm | 0.125 Ohm |
-| 1.5 V | 0.090 Ohm | 0.090 Ohm | 0.153 Ohm | 0.097 Ohm |
-| 2.3 V | 0.090 Ohm | 0.123 Ohm | 0.259 Ohm | 0.088 Ohm |
+| 0.5 V | 0.105 Ohm | 0.096 Ohm | 0.148 Ohm | 0.114 Ohm |
+| 1.5 V | 0.088 Ohm | 0.086 Ohm | 0.145 Ohm | 0.099 Ohm |
+| 2.3 V | 0.082 Ohm | 0.094 Ohm | 0.174 Ohm | 0.084 Ohm |
 
 The limit is 4 Ohm.
 
 Two planted faults check the checks, each a patch in `tests/faults/` that the sign-off command
 applies to a copy: `amp_well_margin` draws each PMOS group's n-well 0.4 um around its tie, which
-the DRC check must refuse, and `sense_replica_half` draws MPCS's replica in kr_sense with one
-finger instead of two, which the sense_ratio row must refuse (sensed ratio 198 at tt). The CI run
-of commit 3c3576d caught both.
+the DRC check must refuse, and `sense_replica_third` draws MPCS's replica in kr_sense with one
+finger instead of three, which the sense_ratio row must refuse (sourcing ratio 297 to 301 at tt). The
+CI run of commit 296e04e caught both.
 
 ## Layout of the repository
 
@@ -224,32 +221,34 @@ of commit 3c3576d caught both.
 
 ## Run time
 
-CPU minutes of each bench in the CI run of commit db0070c (one ngspice thread a run, eight runs at
-a time on 8 cores), taken from each run folder's first and last file times. The whole-circuit
-configuration took 87 minutes of wall time and 684 CPU minutes, and kr_amp's own configuration
-about 2 more minutes. That is under the 120 minutes that CI may take on this machine but far over
-the 30-minute aim, so `signoff/pending` lists it as runtime_budget. Against the schematic run of
-commit 3c3576d (43.1 minutes, 334 CPU minutes) two things cost the time. The die ground is now a
-node of the solution behind its bond wires, and together with the pads it rings near 5 GHz at
-every fast edge, which took 28% more steps in the ripple run at tt. The extraction's 1448
-capacitors cost about 25% more a step. trtol 28 in ripple, eff and powerdown, the co-simulation
-trtol restored in clock_stop, and a wake record that ends 1.7 us after the first class-D edge
-took a quarter to two fifths of the steps out of those runs, with every row figure within 0.5%.
+CPU minutes of each bench in the CI run of commit 296e04e on this machine (one ngspice thread a
+run, eight runs at a time on 8 cores), taken from each run folder's first and last file times;
+they add up to the run's 278 CPU minutes of user time. The whole of `.ci/run` took 35.5 minutes
+of wall time, kr_amp's own configuration under a minute of it. CI's own run of the same commit,
+on the machine it landed on, passed in 110 minutes, close to the 120 minutes that CI may take
+there, and 278 CPU minutes are over the 240 that the 30-minute aim allows, so `signoff/pending`
+lists it as runtime_budget. Two costs were measured on commit db0070c: the die ground, a node of
+the solution behind its bond wires, rings with the pads near 5 GHz at every fast edge (28% more
+steps in the ripple run at tt than with ideal block grounds), and the extraction's capacitors
+cost about 25% more a step than the schematic. trtol 28 in ripple, eff and powerdown, the
+co-simulation trtol restored in clock_stop, and a wake record that ends 1.7 us after the first
+class-D edge took a quarter to two fifths of the steps out of those runs then, with every row
+figure within 0.5%.
 
 | bench | runs | longest run | all runs |
 |---|---|---|---|
-| eff | 4 | 29.0 | 106.7 |
-| pm | 52 | 3.6 | 87.2 |
-| ripple | 14 | 6.3 | 73.2 |
-| powerdown | 4 | 18.4 | 71.1 |
-| amp_handover | 14 | 5.3 | 67.4 |
-| burst | 1 | 56.3 | 56.3 |
-| wake | 4 | 14.9 | 55.5 |
-| zout | 52 | 1.8 | 50.1 |
-| clock_stop | 4 | 9.4 | 35.8 |
-| amp_idle | 14 | 2.2 | 25.7 |
-| hold | 14 | 1.5 | 17.4 |
-| comp_trip | 14 | 1.1 | 12.7 |
-| amp_local | 4 | 3.1 | 7.9 |
-| bw, step, sense_ratio, quiescent, bias_start, bias_loop | 31 | 2.3 | 15.2 |
-| seq_sim, seq_flow | 1 each | 2.1 (the flow) | 2.1 |
+| eff | 4 | 10.3 | 37.8 |
+| hold | 74 | 0.5 | 30.5 |
+| pm | 52 | 0.7 | 29.3 |
+| powerdown | 4 | 7.6 | 28.8 |
+| ripple | 14 | 2.0 | 26.2 |
+| amp_handover | 14 | 1.9 | 24.5 |
+| burst | 1 | 21.4 | 21.4 |
+| wake | 4 | 5.5 | 20.8 |
+| zout | 52 | 0.5 | 19.4 |
+| clock_stop | 4 | 3.7 | 14.1 |
+| amp_idle | 14 | 0.7 | 8.9 |
+| comp_trip | 14 | 0.5 | 5.5 |
+| amp_local | 4 | 1.4 | 3.6 |
+| bw, step, sense_ratio, quiescent, bias_start, bias_loop | 31 | 0.6 | 5.6 |
+| seq_sim, seq_flow | 1 each | 0.9 (the flow) | 0.9 |
